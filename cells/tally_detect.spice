@@ -1,0 +1,49 @@
+* ==============================================================================
+* tally_detect.spice
+* Replica-referenced starved inverter with regenerative chain
+* ==============================================================================
+
+.subckt tally_detect in vref out vdd vss
+
+* Replica and mirror
+XMr   nr   vref vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMpr  nr   nr   vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Starved inverter
+XMst1 x nr vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMst2 x nr vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMst3 x nr vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMst4 x nr vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin1 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMin2 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMin3 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMin4 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMfb  x    n1   vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cx    x    vss  2f
+
+* Inverter chain
+XMp1  n1   x    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMn1  n1   x    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2  n2   n1   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2  n2   n1   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp3  out  n2   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn3  out  n2   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends tally_detect

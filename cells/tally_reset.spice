@@ -1,0 +1,128 @@
+* ==============================================================================
+* tally_reset.spice
+* Current-starved one-shot, reset switch and PULSE driver
+* ==============================================================================
+
+.subckt tally_reset trig int vrst vbdi pulse vdd vss
+
+* ------------------------------------------------------------------------------
+* Set gate, armed while the hold-off is low
+* ------------------------------------------------------------------------------
+XMsp1 sp1  trig vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMsp2 set  hold sp1  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMsn1 set  trig vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn2 set  hold vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Set-reset latch
+* ------------------------------------------------------------------------------
+* q = nor(width, qb)
+XMqp1 qp1  width vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMqp2 q    qb   qp1  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMqn1 q    width vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqn2 q    qb   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* qb = nor(set, q)
+XMbp1 bp1  set  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMbp2 qb   q    bp1  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMbn1 qb   set  vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbn2 qb   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Pulse width, rising edge of q delayed by a starved pull-up
+* ------------------------------------------------------------------------------
+XMwp0 qn   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwn0 qn   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Gate on vss: the full V_SG keeps the width within 3 ns to 6 ns over corners.
+XMws  ws   vss  vdd  vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwp1 wr   qn   ws   vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwn1 wr   qn   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCw   wr   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+XMwp2 wb   wr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwn2 wb   wr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwp3 width wb  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwn3 width wb  vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Hold-off, falling edge of q delayed by a pull-up starved from VBDI
+* ------------------------------------------------------------------------------
+XMhs  hs   vbdi vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhp1 hr   q    hs   vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMhn1 hr   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCh   hr   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+XMhp2 hold hr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMhn2 hold hr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Switch and dummy drive
+* ------------------------------------------------------------------------------
+XMgp1 gn   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgn1 gn   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMgp2 gate gn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMgn2 gate gn   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* The dummy turns on one stage after the switch turns off, so its charge comes from INT alone.
+XMgp3 gated gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMgn3 gated gate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 nf=1
++ ad=0.22 as=0.22 pd=2.08 ps=2.08
+
+* ------------------------------------------------------------------------------
+* Reset switch and half-size dummy
+* ------------------------------------------------------------------------------
+* 9/0.5 settles 364 fF to 0.1% within 3 ns at slow; two fingers share the INT drain.
+XMsw  int  gate vrst vss sky130_fd_pr__nfet_01v8 l=0.5 w=9 nf=2
++ ad=1.31 as=2.61 pd=9.58 ps=19.16
+XMdm  int  gated int vss sky130_fd_pr__nfet_01v8 l=0.5 w=4.5 nf=1
++ ad=1.31 as=1.31 pd=9.58 ps=9.58
+
+* ------------------------------------------------------------------------------
+* PULSE driver
+* ------------------------------------------------------------------------------
+XMop1 pn   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMon1 pn   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMop2 pulse pn  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMon2 pulse pn  vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* Wire loads
+Cgate  gate  vss 3f
+Cpulse pulse vss 5f
+
+.ends tally_reset
