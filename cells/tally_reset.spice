@@ -7,6 +7,7 @@
 
 * ------------------------------------------------------------------------------
 * Set gate, armed while the hold-off is low
+* The set input does not look at q, so it lasts until trig is released and the latch always settles.
 * ------------------------------------------------------------------------------
 XMsp1 sp1  trig vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -41,39 +42,43 @@ XMbn2 qb   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Pulse width, rising edge of q delayed by a starved pull-up
+* Pulse width, rising edge of q delayed by a starved pull-down
 * ------------------------------------------------------------------------------
-XMwp0 qn   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMwp1 wr   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMwn0 qn   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMwn1 wr   q    ws   vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* Gate on VDD, so the NMOS overdrive of over 1.2 V holds the width within 3 ns to 6 ns.
+XMws  ws   vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Gate on vss: the full V_SG keeps the width within 3 ns to 6 ns over corners.
-XMws  ws   vss  vdd  vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMwp1 wr   qn   ws   vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMwn1 wr   qn   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCw   wr   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Gate capacitance, so the slow corner's thicker oxide offsets part of its weaker pull-down.
+XMcw  vss  wr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.4 nf=1
++ ad=0.99 as=0.99 pd=7.38 ps=7.38
 
-XMwp2 wb   wr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+* Three stages keep the reset asserted until qb has latched the cleared state.
+XMwp2 wb1  wr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMwn2 wb   wr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMwn2 wb1  wr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMwp3 width wb  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMwp3 wb2  wb1  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMwn3 width wb  vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMwn3 wb2  wb1  vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwp4 width wb2 vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwn4 width wb2 vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Hold-off, falling edge of q delayed by a pull-up starved from VBDI
+* Hold-off, from the end of the pulse, pull-up starved from VBDI
 * ------------------------------------------------------------------------------
 XMhs  hs   vbdi vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMhp1 hr   q    hs   vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMhp1 hr   width hs  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMhn1 hr   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
+XMhn1 hr   width vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCh   hr   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
