@@ -1,0 +1,108 @@
+# ==============================================================================
+# tester.py
+# Production trim search through TIN, then charge per count
+# ==============================================================================
+
+import argparse
+import os
+from pathlib import Path
+
+from tally import MeasurementError, edges, post, spice, wrdata
+
+TARGET = 80e-15
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+CURRENT = 100e-9
+SKIP_EDGES = 2
+PERIODS = 5
+
+
+def pick_code(charge_at, target=TARGET, low=0, high=31):
+    """Code whose charge per count is nearest the target.
+
+    charge_at(code) must rise with the code. A binary search brackets the
+    target between two neighbouring codes, and the nearer of the two wins.
+    Targets outside the range give the end code.
+    """
+    measured = {}
+
+    def charge(code):
+        if code not in measured:
+            measured[code] = charge_at(code)
+        return measured[code]
+
+    if charge(low) >= target:
+        return low, measured
+    if charge(high) <= target:
+        return high, measured
+    while high - low > 1:
+        middle = (low + high) // 2
+        if charge(middle) <= target:
+            low = middle
+        else:
+            high = middle
+    ordered = sorted(measured.items())
+    for (code_a, charge_a), (code_b, charge_b) in zip(ordered, ordered[1:]):
+        if charge_b < charge_a:
+            raise MeasurementError(f"charge falls from code {code_a} to code {code_b}")
+    best = low if target - charge(low) <= charge(high) - target else high
+    return best, measured
+
+
+def charge_per_count(folder, header, netlist, code, vdd, name, test, ipd, itest=CURRENT):
+    """Run the channel and return the current times the mean PULSE period."""
+    current = itest if test else ipd
+    period_guess = TARGET * 1.4 / current
+    tstop = period_guess * (SKIP_EDGES + PERIODS + 1.5)
+    wave = Path(folder) / f"{name}.dat"
+    deck = spice.channel_deck(header, netlist, wave.name, code, f"{tstop:.4g}", test=test,
+                              ipd=ipd, itest=itest)
+    spice.run(deck, folder, name)
+    data = wrdata.read(wave, ["time", "v(pulse)"])
+    found = edges.find_edges(data["time"], data["v(pulse)"], vdd)
+    period = edges.mean_period(found.rising, skip=SKIP_EDGES, min_periods=PERIODS - 1)
+    return current * period
+
+
+def search(folder, netlist, trim_header, ipd):
+    """Trim search at the trim point, with ipd on the photodiode."""
+    return pick_code(lambda code: charge_per_count(
+        folder, trim_header, netlist, code, TRIM_VDD, f"search_pd{ipd * 1e9:.0f}n_code{code}",
+        test=True, ipd=ipd))
+
+
+@post.guarded
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim search and charge per count")
+    parser.add_argument("--pd-check", action="store_true",
+                        help="repeat the search with 200 nA on the photodiode")
+    parser.add_argument("--search-only", action="store_true",
+                        help="stop after the search at the trim point")
+    arguments = parser.parse_args(argv)
+
+    folder = post.run_dir(None)
+    header_path = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not header_path.is_file() or not netlist.is_file():
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+    vdd = post.env_float("SIGNOFF_VDD")
+
+    # Search at 27 C and 1.8 V of this process
+    trim_header = folder / "trim_header.spice"
+    trim_header.write_text(spice.header_at(header_path.read_text(), TRIM_TEMP, TRIM_VDD))
+    code, measured = search(folder, netlist, trim_header, 0.0)
+    figures = [("code", code), ("search_q_fc", measured[code] * 1e15)]
+    if arguments.pd_check:
+        code_lit, _ = search(folder, netlist, trim_header, 200e-9)
+        figures.append(("code_pd200", code_lit))
+    if arguments.search_only:
+        return figures
+
+    # Charge per count through PD at this point
+    charge = charge_per_count(folder, header_path, netlist, code, vdd, "measure",
+                              test=False, ipd=CURRENT)
+    return figures + [("q_fc", charge * 1e15)]
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

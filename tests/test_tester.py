@@ -1,0 +1,57 @@
+# ==============================================================================
+# test_tester.py
+# Trim search and header rewriting
+# ==============================================================================
+
+import pytest
+
+from tally import MeasurementError, spice
+from tally.tester import pick_code
+
+
+def linear_charge(base, step):
+    return lambda code: (base + step * code) * 1e-15
+
+
+def test_pick_code_nearest():
+    # 70 fC plus 1.3 fC a code: 80 fC lies between 7 (79.1) and 8 (80.4), nearer 8
+    code, measured = pick_code(linear_charge(70.0, 1.3))
+    assert code == 8
+    assert len(measured) <= 7
+
+
+def test_pick_code_nearest_below():
+    # 79.9 at code 7 and 81.2 at code 8
+    code, _ = pick_code(linear_charge(70.8, 1.3))
+    assert code == 7
+
+
+def test_pick_code_ends():
+    assert pick_code(linear_charge(81.0, 1.0))[0] == 0
+    assert pick_code(linear_charge(40.0, 1.0))[0] == 31
+
+
+def test_pick_code_falling_charge_fails():
+    with pytest.raises(MeasurementError):
+        pick_code(lambda code: [60, 90, 85, 84, 83, 82, 81, 79.5, 79.0, 78.5, 78, 77, 76, 75,
+                                74, 73, 72, 71, 70, 69, 68, 67, 66, 65, 64, 63, 62, 61, 60,
+                                59, 58, 91][code] * 1e-15)
+
+
+HEADER = "* run\n.temp 70\n.param vdd=1.85\n.include models.spice\n"
+
+
+def test_header_at_replaces_both():
+    text = spice.header_at(HEADER, 27, 1.8)
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert ".temp 70" not in text and "vdd=1.85" not in text
+
+
+def test_header_at_missing_line_fails():
+    with pytest.raises(MeasurementError):
+        spice.header_at("* run\n.param vdd=1.8\n", 27, 1.8)
+
+
+def test_channel_deck_rejects_bad_code():
+    with pytest.raises(MeasurementError):
+        spice.channel_deck("h", "n", "w.dat", 32, "1u")
