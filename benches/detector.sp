@@ -5,7 +5,7 @@
 * ==============================================================================
 
 .include benches/tally_bench.inc
-.option method=gear
+.option method=gear trtol=2
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs

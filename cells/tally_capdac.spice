@@ -9,8 +9,8 @@
 * Base capacitor
 * ------------------------------------------------------------------------------
 
-* 8.78 x 8.78 um leaves the same trim spare at the slow and fast ends.
-XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=8.78 l=8.78
+* 6.4 x 6.4 um leaves about 5% of trim spare at both ends, with the blocks on INT.
+XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
 * Wire-load estimates until layout. The base bottom plate sits on vss, so its
 * own parasitic is shorted and only the top-plate straps across the array load INT.

@@ -42,11 +42,11 @@ XMbn2 qb   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Pulse width, rising edge of q delayed by a starved pull-down
+* Pulse width, rising edge of the switch gate delayed by a starved pull-down
 * ------------------------------------------------------------------------------
-XMwp1 wr   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMwp1 wr   gate vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMwn1 wr   q    ws   vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
+XMwn1 wr   gate ws   vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Gate on VDD, so the NMOS overdrive of over 1.2 V holds the width within 3 ns to 6 ns.
@@ -90,10 +90,21 @@ XMhn2 hold hr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Switch and dummy drive
 * ------------------------------------------------------------------------------
-XMgp1 gn   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn1 gn   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
+* A Schmitt trigger after the latch, so a half-set latch never half-opens the switch.
+* Without it the loop through INT and trig can hold the latch at its balance point.
+XMsp1s px   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMsp2s gn   q    px   vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMsp3s px   gn   vss  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn1s gn   q    nx   vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn2s nx   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn3s nx   gn   vdd  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 XMgp2 gate gn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMgn2 gate gn   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1
@@ -117,9 +128,9 @@ XMdm  int  gated int vss sky130_fd_pr__nfet_01v8 l=0.5 w=4.5 nf=1
 * ------------------------------------------------------------------------------
 * PULSE driver
 * ------------------------------------------------------------------------------
-XMop1 pn   q    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
+XMop1 pn   gate vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMon1 pn   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
+XMon1 pn   gate vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
 + ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMop2 pulse pn  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16

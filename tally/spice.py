@@ -43,7 +43,7 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
 .include {ROOT}/cells/tally_core.spice
 .include {ROOT}/cells/tally_afe.spice
 .include {ROOT}/benches/tally_bench.inc
-.option method=gear
+.option method=gear trtol=2
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
