@@ -5,7 +5,7 @@
 * ==============================================================================
 
 .include benches/tally_bench.inc
-.option method=gear trtol=2
+.option method=gear trtol=1
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs

@@ -7,7 +7,7 @@
 .include cells/tally_core.spice
 .include cells/tally_afe.spice
 .include benches/tally_bench.inc
-.option method=gear trtol=2
+.option method=gear trtol=1
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs

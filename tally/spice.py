@@ -28,7 +28,7 @@ def header_at(text, temp=None, vdd=None):
 
 
 def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
-                 itest=100e-9, tmax="2n"):
+                 itest=100e-9):
     """Whole channel with the bench photodiode, tester and pin sources.
 
     With test high the tester current reaches INT through TIN and the
@@ -36,6 +36,9 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
     """
     if not 0 <= code <= 31 or int(code) != code:
         raise MeasurementError(f"trim code {code} is not 0 to 31")
+    # About 500 steps a period keeps the charge per count within 0.1% at any current.
+    current = itest if test else ipd
+    tmax = min(2e-9, 80e-15 / max(current, 1e-12) / 500)
     tester = f"Xtester tin 0 tally_tester itest={itest:g}" if test else "Rtin tin 0 1k"
     return f"""* channel at trim code {code}
 .include {header}
@@ -43,7 +46,7 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
 .include {ROOT}/cells/tally_core.spice
 .include {ROOT}/cells/tally_afe.spice
 .include {ROOT}/benches/tally_bench.inc
-.option method=gear trtol=2
+.option method=gear trtol=1
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
@@ -61,7 +64,7 @@ Cpulse pulse 0 60f
 .control
 set num_threads=1
 save v(pulse)
-tran 0.1n {tstop} 0 {tmax}
+tran 0.1n {tstop} 0 {tmax:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata {wave} v(pulse)

@@ -119,14 +119,18 @@ def measure(data):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tally.startup",
-        description="Start-up and overload figures from one transient run.")
+        description="Start-up and overload figures from transient runs.")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--file", default="startup.dat", help="wrdata file in the folder")
+    parser.add_argument("--file", action="append",
+                        help="wrdata file in the folder, once for each run (default startup.dat)")
     arguments = parser.parse_args(argv)
 
     folder = post.run_dir(arguments.folder)
-    data = wrdata.read(folder / arguments.file, COLUMNS)
-    return list(measure(data).items())
+    runs = [measure(wrdata.read(folder / name, COLUMNS))
+            for name in arguments.file or ["startup.dat"]]
+    return [("settle_us", max(run["settle_us"] for run in runs)),
+            ("longest_reset_ns", max(run["longest_reset_ns"] for run in runs)),
+            ("min_period_ns", min(run["min_period_ns"] for run in runs))]
 
 
 if __name__ == "__main__":

@@ -121,3 +121,21 @@ def test_missing_current_column(write_wrdata, tmp_path, capsys):
     write_wrdata("startup.dat", {"time": [0, 1], "v(vdd)": [0, 1.8], "v(pulse)": [0, 0]})
     assert startup.main([str(tmp_path)]) != 0
     assert "iph" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [("first.dat", "last.dat"), ("last.dat", "first.dat")])
+def test_worst_over_runs(write_wrdata, tmp_path, capsys, order):
+    build(write_wrdata, **SLOW_FIRST).rename(tmp_path / "first.dat")
+    build(write_wrdata, **SLOW_LAST).rename(tmp_path / "last.dat")
+    argv = [str(tmp_path)] + [word for name in order for word in ("--file", name)]
+    assert startup.main(argv) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(7.5, abs=1e-4)
+    assert float(figures["longest_reset_ns"]) == pytest.approx(6.5, abs=1e-3)
+    assert float(figures["min_period_ns"]) == pytest.approx(12.0, abs=1e-3)
+
+
+def test_missing_second_run_fails(write_wrdata, tmp_path, capsys):
+    build(write_wrdata, **SLOW_FIRST)
+    assert startup.main([str(tmp_path), "--file", "startup.dat", "--file", "dark.dat"]) != 0
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,68 @@
+* noise.sp: input path and detector noise for the frame estimate
+* ==============================================================================
+* noise.sp
+* Input path and detector noise for the frame estimate
+* ==============================================================================
+
+.include benches/tally_bench.inc
+
+Xsupply vdd 0 tally_supply
+Xrefs   vbdi vrst 0 tally_refs
+XCvbdi  vbdi 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ------------------------------------------------------------------------------
+* Input path into INT held at mid-swing
+* ------------------------------------------------------------------------------
+Iph   pd 0 dc 100n ac 1
+Cpd   pd 0 20p
+Rpd   pd 0 10G
+Rtin  tin 0 1k
+Rtest test 0 1k
+Xmux  pd tin test vbdi in vdd 0 tally_mux
+Xdi   in int_in vbdi 0 tally_di
+Vhold int_in 0 0.64
+
+* Noiseless sense of the current into INT, one volt an ampere
+Hsense isense 0 Vhold 1
+
+* ------------------------------------------------------------------------------
+* Detector held near its trip point, one-shot as its load
+* ------------------------------------------------------------------------------
+Vtrip int_det 0 dc 0.53 ac 1
+Xdet  int_det vbdi trig vdd 0 tally_detect
+Xrst  trig load vrst vbdi pulse vdd 0 tally_reset
+Cload load 0 364f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Input path noise current
+noise v(isense) Iph dec 20 0.1 10meg
+setplot noise1
+let input = onoise_spectrum
+wrdata noise_input.dat input
+setplot const
+
+* Trip point: the starved node at 0.45 V on the way up
+dc Vtrip 0.60 0.45 -0.1m
+meas dc vbias when v(xdet.x)=0.45 cross=1
+alter Vtrip dc = $&vbias
+let trip_mv = 1000*vbias
+echo "trip_mv = $&trip_mv"
+
+* Detector noise and gain at that point
+noise v(xdet.x) Vtrip dec 20 1 10g
+ac dec 20 1 10g
+let gain = abs(v(xdet.x))
+let output = noise3.onoise_spectrum
+wrdata noise_detector.dat output gain
+
+* Frame of 256 periods of 32.768 kHz at 100 nA, 80 fC over the 0.22 V swing
+echo "cap_f = 364e-15" > noise_params.dat
+echo "charge_c = 80e-15" >> noise_params.dat
+echo "current_a = 100e-9" >> noise_params.dat
+echo "frame_s = 7.8125e-3" >> noise_params.dat
+.endc
+.end
