@@ -12,6 +12,7 @@ import numpy as np
 from tally import MeasurementError, edges, post, wrdata
 
 COUNT_BITS = 16
+SETTLE = 1e-6
 COLUMNS = ["time", "v(pulse)", "v(clk)", "v(frame)"] + [
     f"v(count{bit})" for bit in range(COUNT_BITS)]
 
@@ -54,12 +55,13 @@ def check_strobe(data, vdd, latency, strobe, k=None):
     frame = edges.find_edges(time, data["v(frame)"], vdd)
     pulse = edges.find_edges(time, data["v(pulse)"], vdd).rising
 
-    # Whole strobes
-    widths = edges.high_widths(frame, allow_unfinished=True).widths
-    rises = frame.rising[:widths.size]
+    # Strobes with COUNT settled
+    # COUNT is registered with FRAME, so it is read 1 us after the strobe rises
+    # and the strobe itself may run past the end of the data.
+    rises = frame.rising[frame.rising + SETTLE <= time[-1]]
     if rises.size < strobe:
         raise MeasurementError(
-            f"{rises.size} whole FRAME strobes in the data, strobe {strobe} asked")
+            f"{rises.size} FRAME strobes with COUNT settled in the data, strobe {strobe} asked")
 
     # Frame edges as CLK edge indices
     launch = np.searchsorted(clk, rises, side="right") - 1
@@ -75,9 +77,8 @@ def check_strobe(data, vdd, latency, strobe, k=None):
         raise MeasurementError(
             f"strobe {strobe}: its window starts before the first CLK edge in the data")
 
-    middle = rises[strobe - 1] + widths[strobe - 1] / 2
     start, stop = clk[previous], clk[current]
-    return Strobe(read_count(data, middle, vdd), float(start), float(stop),
+    return Strobe(read_count(data, rises[strobe - 1] + SETTLE, vdd), float(start), float(stop),
                   edges.count_in_window(pulse, start, stop))
 
 

@@ -38,7 +38,7 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
         raise MeasurementError(f"trim code {code} is not 0 to 31")
     # About 500 steps a period keeps the charge per count within 0.1% at any current.
     current = itest if test else ipd
-    tmax = min(2e-9, 80e-15 / max(current, 1e-12) / 500)
+    tmax = 80e-15 / max(current, 1e-12) / 500
     tester = f"Xtester tin 0 tally_tester itest={itest:g}" if test else "Rtin tin 0 1k"
     return f"""* channel at trim code {code}
 .include {header}

@@ -75,7 +75,7 @@ def search(folder, netlist, trim_header, ipd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim search and charge per count")
     parser.add_argument("--pd-check", action="store_true",
-                        help="repeat the search with 200 nA on the photodiode")
+                        help="repeat the search with 200 nA on the photodiode, at the trim point only")
     parser.add_argument("--search-only", action="store_true",
                         help="stop after the search at the trim point")
     arguments = parser.parse_args(argv)
@@ -92,7 +92,10 @@ def main(argv=None):
     trim_header.write_text(spice.header_at(header_path.read_text(), TRIM_TEMP, TRIM_VDD))
     code, measured = search(folder, netlist, trim_header, 0.0)
     figures = [("code", code), ("search_q_fc", measured[code] * 1e15)]
-    if arguments.pd_check:
+    # The repeat depends on the process alone, so it runs once, at the trim point.
+    at_trim_point = (abs(post.env_float("SIGNOFF_TEMP") - TRIM_TEMP) < 0.01
+                     and abs(vdd - TRIM_VDD) < 1e-6)
+    if arguments.pd_check and at_trim_point:
         code_lit, _ = search(folder, netlist, trim_header, 200e-9)
         figures.append(("code_pd200", code_lit))
     if arguments.search_only:

@@ -115,12 +115,19 @@ def test_post_script_failures(write_wrdata, vdd, tmp_path, capsys, extra):
     assert captured.err.startswith("error:")
 
 
-def test_unfinished_last_strobe_is_not_counted(write_wrdata, vdd, tmp_path):
+def test_strobe_without_settled_count_is_not_counted(write_wrdata, vdd, tmp_path):
     build(write_wrdata, reference(), end=FRAME_EDGES[-1] + LATENCY + 0.5)
     data = frames.wrdata.read(tmp_path / "channel.dat", frames.COLUMNS)
     assert frames.check_strobe(data, VDD, LATENCY, 3).pulses == reference()[2]
-    with pytest.raises(frames.MeasurementError, match="3 whole FRAME strobes"):
+    with pytest.raises(frames.MeasurementError, match="3 FRAME strobes with COUNT settled"):
         frames.check_strobe(data, VDD, LATENCY, 4)
+
+
+def test_unfinished_strobe_with_settled_count(write_wrdata, vdd, tmp_path):
+    build(write_wrdata, reference(), end=FRAME_EDGES[-1] + LATENCY + 1.5)
+    data = frames.wrdata.read(tmp_path / "channel.dat", frames.COLUMNS)
+    result = frames.check_strobe(data, VDD, LATENCY, 4)
+    assert (result.count, result.pulses) == (reference()[3], reference()[3])
 
 
 def test_missing_count_bits(write_wrdata, vdd, tmp_path, capsys):

@@ -1,0 +1,67 @@
+* channel.sp: whole channel with the counter over two frames
+* ==============================================================================
+* channel.sp
+* Whole channel and frame counter, two k = 3 frames
+* ==============================================================================
+
+.include cells/tally_core.spice
+.include cells/tally_afe.spice
+.include benches/tally_bench.inc
+.include benches/counter_cosim.inc
+.include benches/trim_code.inc
+.option method=gear trtol=1
+
+Xsupply vdd 0 tally_supply
+Xrefs   vbdi vrst 0 tally_refs
+Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={trim_code}
+
+* Bench photodiode, 100 nA stepped to 200 nA exactly at the frame edge that
+* ends the second frame, so a window that lags the frame would count too many
+Iph pd 0 PWL(0 100n 551.3164u 100n 551.3174u 200n)
+Cpd pd 0 20p
+Rpd pd 0 10G
+Rtin    tin 0 1k
+Rtest   test 0 1k
+
+Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_afe
+Cpulse pulse 0 50f
+
+* ------------------------------------------------------------------------------
+* Counter pins
+* ------------------------------------------------------------------------------
+* 32.768 kHz frame clock with 2 ns edges through 50 ohm, first edge at 2 us
+Vclk  clk_src 0 PULSE(0 {vdd} 2u 2n 2n 15.256789u 30.517578u)
+Rclk  clk_src clk 50
+
+* RST_N released at 1 us, K = 3
+Vrstn rstn_src 0 PWL(0 0 1u 0 1.001u {vdd})
+Rrstn rstn_src rst_n 1k
+Vk0   k0_src 0 {vdd}
+Vk1   k1_src 0 {vdd}
+Rk0   k0_src k0 1k
+Rk1   k1_src k1 1k
+Rk2   k2 0 1k
+Rk3   k3 0 1k
+
+Xcounter clk rst_n pulse k0 k1 k2 k3 count0 count1 count2 count3 count4 count5
++ count6 count7 count8 count9 count10 count11 count12 count13 count14 count15
++ frame ovf vdd 0 tally_counter_rtl
+
+.ic v(xafe.xcore.int)=0.74 v(xafe.xcore.xreset.q)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2) v(count3) v(count4)
++ v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
++ v(count12) v(count13) v(count14) v(count15)
+
+* Baseline at the third clock edge, frame edges at the 11th and 19th, second
+* strobe two clock periods later
+tran 0.1n 615u 0 1.6n
+wrdata channel.dat v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2)
++ v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
++ v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
+.endc
+.end

@@ -1,0 +1,146 @@
+=====================================
+twilight-tally design review findings
+=====================================
+
+1. Scope
+========
+
+The plan of the channel was reviewed before design work by reviewers who had
+only the specification and the plan. Each finding below was shown with a
+failing case worked by hand, and the plan was fixed before the first circuit.
+A second reading of the plan found three more cases, listed in section 3.
+Figures quoted here are schematic figures from the runs named in the last
+column.
+
+2. First review
+===============
+
+The following table gives each finding, its severity, the fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 200 nA, ss, 0 C, 1.75 V a plain starved inverter lags 12 ns to 41 ns
+       and its overshoot grows as the square root of the current, so the
+       nonlinearity reaches 2.5% to 4.6%.
+     - high
+     - Regenerative feedback from the first inverter of the chain onto the
+       starved node. Not enough at slow: the lag is 7.4 ns at typical and
+       46 ns at slow (detector bench), and the nonlinearity row stays open.
+     - detector bench at three corners; linearity bench at every corner
+   * - R2
+     - The array was centred on the wrong code and the fast end lost its
+       spare through the MIM edge term; floating off units shrank the range.
+     - high
+     - Every unit has its own plate switches and an off unit's plate is tied
+       to INT. Units of 1.92 um, base of 6.65 um sized from the trim range
+       runs with the blocks on INT.
+     - capdac bench (all 32 codes); trimrange with 10 samples at each corner;
+       trim bench
+   * - R3
+     - The reset switch leaves 15 mV to 29 mV of injection on INT, which moves
+       with corner, supply and temperature.
+     - high
+     - Half-size dummy on INT driven one stage after the switch, 1 pF of MIM
+       on VRST. The residual step is within 0.3 mV at every hold point.
+     - reset bench at three corners and four hold points; trimrange; q_held
+   * - R4
+     - In overload the one-shot re-fires every 4 ns to 6 ns and a 20-bit count
+       aliases to a plausible reading.
+     - high
+     - Hold-off of at least 10 ns from each rising edge, re-fire while trig
+       stays asserted, 22-bit Gray count.
+     - startup bench with steps to 200 uA (min_period_ns); logic bench at
+       k = 8 (not built yet)
+   * - R5
+     - At slow the reset overdrive is 0.21 V and the photodiode bias at 200 nA
+       is 0.03 V, so the levels fail.
+     - medium
+     - VBDI 0.53 V, VRST 0.75 V, DI 40/0.5. The levels bench gives 50.4 mV of
+       photodiode bias at 200 nA, slow, and a reset threshold of 756 mV with
+       1.0 kohm on at slow.
+     - levels bench at slow and fast
+   * - R6
+     - With TEST high the floating photodiode discharges, joins the test
+       current and corrupts the trim and the next frame.
+     - medium
+     - The unselected photodiode goes to a dump NMOS of the input device's
+       size with its gate on VBDI. The multiplexer takes VBDI as a pin for it.
+     - trim bench with 0 nA and 200 nA on PD (code, code_pd200); first frame
+       after TEST falls (not built yet)
+   * - R7
+     - The counted window lags the frame and the first frame after reset is
+       short.
+     - medium
+     - Capture by the first synchroniser flop at the frame edge, baseline
+       after reset, no FRAME before a whole frame.
+     - channel bench (count_error); logic bench (not built yet)
+   * - R8
+     - The supply bench left out the counter, so the figure read 6% to 12%
+       low.
+     - medium
+     - The supply bench includes the counter as its synthesised netlist of
+       kit cells.
+     - supply bench with and without the counter
+   * - R9
+     - A known input stepped within the offset run reaches INT at about 1%,
+       so the offset reads 100 times high.
+     - medium
+     - Zero input and the known input run as separate transients from their
+       own operating points, with a slope check.
+     - offset bench (open, see the failure notes)
+   * - R10
+     - A noise bench of the input path alone reads 0.34 of shot noise and
+       passes, leaving out the detector's trip noise.
+     - medium
+     - The noise bench adds the detector's input-referred noise at its trip
+       point. It reads 1.15 of shot noise at typical, so the stretch row is
+       unmet.
+     - noise bench at every corner
+
+3. Second review
+================
+
+The following table gives the three cases found by a second reading of the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Only a configuration of kind models exists, so a layout with 3 fF from
+       PULSE to INT would be signed off on schematic figures.
+     - high
+     - The drawn core gets its own configuration of kind analog with the
+       binding rows on extracted transistors. Not built yet; listed as open.
+     - signoff/pending
+   * - S2
+     - A one-shot that fires only on the edge of trig hangs after an
+       overload, and the start-up figures still pass.
+     - high
+     - The one-shot re-fires while trig stays asserted. settle_us is the
+       worst of power-up at 100 nA, a dark start followed by 100 nA and every
+       return from overload, and a missing pulse or a pulse unfinished at the
+       end fails the bench.
+     - startup bench
+   * - S3
+     - The linearity bench at the typical code at every corner is lenient at
+       slow, where the untrimmed charge is 20% high.
+     - medium
+     - The linearity bench runs the tester's search at 27 C and 1.8 V of each
+       process first and sweeps at that code.
+     - linearity bench

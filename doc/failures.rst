@@ -1,0 +1,125 @@
+==========================
+twilight-tally design notes
+==========================
+
+1. Design failures
+==================
+
+Each failure met while the channel was brought up at the typical corner is
+listed with its cause and fix. Runs named "scratch" used the bench's own deck
+with a changed circuit, outside the sign-off configuration.
+
+1.1 Detector input current at the trip level
+--------------------------------------------
+
+The plan gave the detector a starved branch of 4 uA. At the trip level the
+input NMOS sits at V_GS = 0.53 V, where nfet_01v8 at L = 0.15 um carries
+65 nA/um to 190 nA/um at typical and 12 nA/um at ss, 0 C, so 4 uA would need
+30 um to 60 um of gate on INT. The input was set to four units of 4/0.15, which
+give about 2 uA at typical and 0.5 uA at slow.
+
+1.2 Mirror ratio from finger count
+----------------------------------
+
+A mirror of one pfet_01v8 of W = 1 um against one of W = 4 um in four fingers
+gave a ratio of 0.17 instead of 4 at V_SG = 0.8 V (scratch DC run), because
+the model treats a narrow finger differently from a wide one. Every ratioed
+pair in the detector is now made of repeated identical units.
+
+1.3 Detector lag at slow (nonlinearity, open)
+---------------------------------------------
+
+The detector must decide at an overshoot that does not depend on the ramp, but
+the starved node has only the difference between the mirror current and the
+falling input current to swing with, and both are small at the trip level.
+Three attempts were made, each measured with the 2, 20 and 200 nA ramps of
+the detector bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Overshoot rise, 2 nA to 200 nA
+     - Run
+   * - 1
+     - Regenerative PMOS from the first inverter onto the starved node,
+       shared-drain input units
+     - 3.3 mV at typical (lag 7.4 ns), 20.8 mV at slow (lag 46 ns)
+     - detector bench, typical and slow
+   * - 2
+     - Attempt 1 with a cascode between the input and the starved node
+     - 21 mV at typical (trip 27 mV low, 53 ns at 200 nA)
+     - scratch, typical
+   * - 3
+     - Attempt 1 with the starved node clamped just below the first
+       inverter's threshold by an NMOS follower from the chain
+     - 8.1 mV at typical, 14.7 mV at slow
+     - scratch, typical and slow
+
+Attempt 1 is kept. The cause is the weak-inversion current at the trip level,
+which no sizing inside the specified topology raises without loading INT. The
+nonlinearity row stays open at slow with its figure printed.
+
+1.4 One-shot latch left half set
+--------------------------------
+
+The first one-shot blanked its set input with a hold-off signal taken from the
+latch output, so the set pulse ended three gate delays after the latch began
+to flip. At slow, 70 C, 1.75 V the latch stopped at q = 0.92 V with PULSE high
+and the reset switch on (reset bench, slow). The set input now depends on trig
+and the hold-off only, and the hold-off starts at the end of the pulse.
+
+1.5 Half-set latch held by the loop
+-----------------------------------
+
+With the set race gone, a mismatch sample at fast still held the latch at
+q = 0.94 V (trimrange, fast sample 2). A half-set latch half-opened the switch,
+which held INT above the trip and released trig, so the loop through INT
+balanced the latch. A Schmitt trigger now sits between the latch and every
+driver, so a half-set latch never opens the switch.
+
+1.6 Pulse width over corners
+----------------------------
+
+A width set by a PMOS pull-up starved from VBDI charging a MIM capacitor ranged
+from 2.4 ns to 7.3 ns over the corners and hold points (reset bench), because
+the PMOS current and the MIM move apart. The width now comes from an NMOS
+pull-down with its gate on VDD discharging an NMOS gate capacitance, which
+gives 3.3 ns to 6.2 ns.
+
+1.7 Simulator step control
+--------------------------
+
+With the trapezoidal rule and a 5 ns step limit INT rang to 0.83 V after each
+reset and the charge per count read 31% high (scratch loop at 100 nA). With
+Gear integration at the default truncation tolerance, the latch of one channel
+flipped at the edges of its neighbour in a two-channel deck (trimrange, slow
+sample 9), and the 2 nA charge per count moved by 0.5% with the step limit.
+Every loop deck now uses Gear integration with trtol=1 and a step limit of a
+500th of the nominal period, which agreed within 0.1% with a 0.1 ns limit at
+100 nA and with reltol=1e-4 at 2 nA.
+
+1.8 Simulation time of the trim array
+-------------------------------------
+
+The first trim array had a T switch of three devices on each side of every
+unit, 186 devices in all, and made the whole channel 1.6 times slower
+(scratch start-up run, 30 us). The middle node and the outer device of each T
+are now shared by the units of a group, which leaves 92 devices and five
+diffusions on INT instead of 31.
+
+1.9 Base capacitor against the load on INT
+------------------------------------------
+
+The first base of 8.78 um gave 81.5 fC at code 0 (trim bench, typical),
+because the detector input, the switch, its dummy and the input device add
+about 100 fF to INT. The base was cut to 6.65 um from the trim range runs.
+
+1.10 Offset bench (open)
+------------------------
+
+At zero input without the shunt the photodiode node has no defined operating
+point beyond pA leakage, and the first offset runs gave INT slopes that changed
+sign between runs and a pulse with INT far above the trip (offset, typical and
+fast). The offset row stays open until the bench gives a repeatable figure.

@@ -1,0 +1,73 @@
+# twilight-tally
+
+twilight-tally is the photocurrent-to-count front end of one photodiode channel
+of a wearable pulse-oximetry chip on SKY130. A common-gate NMOS holds the
+photodiode bias while the photocurrent (2 nA to 200 nA) ramps a trimmed MIM
+capacitor down from VRST. When the ramp reaches VBDI a current-starved
+detector fires a one-shot, which resets the capacitor and sends one PULSE for
+every 80 fC. A 16-bit counter reports the PULSE count of each frame of 2^k
+periods of a 32.768 kHz clock. The capacitor is never reset at a frame edge,
+so the residue of each frame carries into the next (the digital well).
+
+## 1. Block diagram
+
+```
+                VBDI                              VRST
+                 |                                 |
+  PD ---+     +--+---+  INT   +----------+  trig  +-+---------+  PULSE  +-----------+
+        | mux |  DI  |---+----| detector |------->| one-shot, |-------->| counter   |--> COUNT[15:0]
+  TIN --+-----+------+   |    | trip at  |        | reset     |         | (RTL)     |--> FRAME, OVF
+  TEST -+                |    | VBDI     |        | switch    |         +-----------+
+                         |    +----------+        +-----+-----+          CLK RST_N K[3:0]
+                         +<-----------------------------+  INT back to VRST
+                         |
+                  trim array (TRIM[4:0])
+```
+
+The blocks are one SPICE subcircuit each in `cells/`, on sky130_fd_pr
+nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
+
+| Cell | Ports | Function |
+|---|---|---|
+| tally_di | in out vbdi vss | common-gate input device, 40/0.5 in 8 fingers |
+| tally_capdac | top trim0..trim4 vdd vss | MIM base and 31 switched units, 5-bit binary trim |
+| tally_detect | in vref out vdd vss | replica-referenced starved inverter and three inverters, out low when tripped |
+| tally_reset | trig int vrst vbdi pulse vdd vss | one-shot with hold-off, 9/0.5 reset switch, half-size dummy, PULSE driver |
+| tally_mux | pd tin test vbdi out vdd vss | transmission gates, TIN when TEST is high, photodiode dump |
+| tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, trim array, detector, reset and local decoupling |
+| tally_afe | pd tin test vbdi vrst trim0..trim4 pulse vdd vss | core and multiplexer |
+| tally_counter | clk rst_n pulse k[3:0] count[15:0] frame ovf | 22-bit Gray count of PULSE, frame capture and difference |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+`make typ` runs the whole channel on transistors at tt, 27 C and 1.8 V for two
+k = 3 frames, with the RTL counter in ngspice's d_cosim. `make test` runs the
+measurement tests and then `signoff run` on each configuration in `signoff/`.
+`make tester` runs the trim search at the typical corner and writes the code
+that the channel testbench uses into `benches/trim_code.inc`.
+
+The project needs the `signoff` command, which judges what the project has
+built against the locked limits. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of
+open items in `signoff/pending`, each with its reason.
+
+The other make targets of the specification (corners, mismatch, layout, drc,
+lvs, pex, model, datasheet) print that they are not built yet and exit
+non-zero.
+
+## 4. Tools
+
+ngspice 45 with the sky130A models from `libs.tech/combined`, Icarus Verilog
+for the counter in d_cosim, Yosys with the sky130_fd_sc_hd cells for the
+counter's gate netlist, and Python 3.11 with NumPy and pytest for the
+measurement scripts in `tally/`. Every package the specification names is
+served on this machine.
+
+## 5. Documents
+
+`doc/design_review.rst` holds the review of the plan, `doc/failures.rst` the
+design failures met and the attempts on the rows still open.
