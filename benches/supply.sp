@@ -9,13 +9,14 @@
 .include benches/tally_bench.inc
 .include build/synth/kit_cells.spice
 .include build/synth/tally_counter.spice
+.include benches/trim_code.inc
 .option method=gear trtol=1
 
 * Separate 1 ohm supplies, so the counter's share is seen apart
 Xsupply_afe     vdd_afe 0 tally_supply
 Xsupply_counter vdd_counter 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
-Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code=12
+Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={trim_code}
 Xpd     pd 0 tally_photodiode iph=100n
 Rtin    tin 0 1k
 Rtest   test 0 1k
@@ -23,10 +24,10 @@ Rtest   test 0 1k
 Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd_afe 0 tally_afe
 Cpulse pulse 0 50f
 
-* Counter pins, RST_N released at 1 us, K = 3, frame clock running
+* Counter pins, RST_N released at 0.2 us, K = 3, frame clock running
 Vclk  clk_src 0 PULSE(0 {vdd} 2u 2n 2n 15.256789u 30.517578u)
 Rclk  clk_src clk 50
-Vrstn rstn_src 0 PWL(0 0 1u 0 1.001u {vdd})
+Vrstn rstn_src 0 PWL(0 0 0.2u 0 0.201u {vdd})
 Rrstn rstn_src rst_n 1k
 Vk0   k0_src 0 {vdd}
 Vk1   k1_src 0 {vdd}
@@ -49,11 +50,13 @@ Cloadf frame 0 5f
 .control
 set num_threads=1
 save v(pulse) i(xsupply_afe.vsupply) i(xsupply_counter.vsupply)
-tran 0.1n 9u 0 1.6n
+tran 0.1n 6.5u 0 8n
 
-* Mean currents over five whole periods after two start-up pulses
-meas tran ta when v(pulse)=0.9 rise=3
-meas tran tb when v(pulse)=0.9 rise=8
+* Mean currents over four whole periods after the start-up pulse
+* The gate netlist sets the run time, so the step limit is coarser than in the
+* charge benches. A current needs no better than 1% of the period.
+meas tran ta when v(pulse)=0.9 rise=2
+meas tran tb when v(pulse)=0.9 rise=6
 meas tran iafe avg i(xsupply_afe.vsupply) from=ta to=tb
 meas tran icounter avg i(xsupply_counter.vsupply) from=ta to=tb
 let idd_afe_ua = -1e6*iafe
