@@ -9,7 +9,7 @@
 .include benches/tally_bench.inc
 .option method=gear trtol=1
 
-* Run 1 powers up at 100 nA and steps to 2, 20 and 200 uA for 10 us each.
+* Run 1 powers up at 100 nA and steps to 2, 20 and 200 uA for 4 us each.
 * Run 2 powers up in the dark and sees 100 nA from 40 us.
 .param istart=100n ione=2u itwo=20u ithree=200u
 
@@ -20,18 +20,18 @@ Xrefs   vbdi vrst 0 tally_refs
 Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code=13
 
 * Bench photodiode with a stepped photocurrent
-Iph  pd 0 PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 70u {ione}
-+ 70.1u 100n 140u 100n 140.1u {itwo} 150u {itwo} 150.1u 100n 220u 100n 220.1u {ithree}
-+ 230u {ithree} 230.1u 100n)
+Iph  pd 0 PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 64u {ione}
++ 64.1u 100n 134u 100n 134.1u {itwo} 138u {itwo} 138.1u 100n 208u 100n 208.1u {ithree}
++ 212u {ithree} 212.1u 100n)
 Cpd  pd 0 20p
 Rpd  pd 0 10G
 
 * The same steps in volts, one volt an ampere, for the post script
 Bmonitor monitor 0 V = i(Vsense)
 Vsense sense 0 0
-Imirror 0 sense PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 70u {ione}
-+ 70.1u 100n 140u 100n 140.1u {itwo} 150u {itwo} 150.1u 100n 220u 100n 220.1u {ithree}
-+ 230u {ithree} 230.1u 100n)
+Imirror 0 sense PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 64u {ione}
++ 64.1u 100n 134u 100n 134.1u {itwo} 138u {itwo} 138.1u 100n 208u 100n 208.1u {ithree}
++ 212u {ithree} 212.1u 100n)
 
 Rtin tin 0 1k
 Rtest test 0 1k
@@ -45,7 +45,7 @@ set wr_vecnames
 save v(vdd) v(pulse) v(monitor)
 
 * Run 1
-tran 0.1n 310u 0 1.6n uic
+tran 0.1n 285u 0 1.6n uic
 let iph = v(monitor)
 wrdata startup_overload.dat v(vdd) v(pulse) iph
 

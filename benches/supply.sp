@@ -13,8 +13,10 @@
 .option method=gear trtol=1
 
 * Separate 1 ohm supplies, so the counter's share is seen apart
-Xsupply_afe     vdd_afe 0 tally_supply
-Xsupply_counter vdd_counter 0 tally_supply
+Vsupply_afe     afe_src 0 {vdd}
+Rsupply_afe     afe_src vdd_afe 1
+Vsupply_counter counter_src 0 {vdd}
+Rsupply_counter counter_src vdd_counter 1
 Xrefs   vbdi vrst 0 tally_refs
 Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={trim_code}
 Xpd     pd 0 tally_photodiode iph=100n
@@ -49,7 +51,7 @@ Cloadf frame 0 5f
 
 .control
 set num_threads=1
-save v(pulse) i(xsupply_afe.vsupply) i(xsupply_counter.vsupply)
+save v(pulse) i(vsupply_afe) i(vsupply_counter)
 tran 0.1n 6.5u 0 8n
 
 * Mean currents over four whole periods after the start-up pulse
@@ -57,8 +59,8 @@ tran 0.1n 6.5u 0 8n
 * charge benches. A current needs no better than 1% of the period.
 meas tran ta when v(pulse)=0.9 rise=2
 meas tran tb when v(pulse)=0.9 rise=6
-meas tran iafe avg i(xsupply_afe.vsupply) from=ta to=tb
-meas tran icounter avg i(xsupply_counter.vsupply) from=ta to=tb
+meas tran iafe avg i(vsupply_afe) from=ta to=tb
+meas tran icounter avg i(vsupply_counter) from=ta to=tb
 let idd_afe_ua = -1e6*iafe
 let idd_counter_ua = -1e6*icounter
 let idd_ua = idd_afe_ua + idd_counter_ua

@@ -6,12 +6,16 @@
 .subckt tally_detect in vref out vdd vss
 
 * Replica and mirror
+* Replica matches one input unit, so the branch trips with INT at vref.
 XMr   nr   vref vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMpr  nr   nr   vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Starved inverter
+* Four mirror units against four input units of 4/0.15: about 2 uA at typical
+* and 0.5 uA at slow at the trip, with 20 fF of gate on INT. Units are repeated,
+* because the model does not scale a ratio by finger count.
 XMst1 x nr vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMst2 x nr vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
@@ -28,11 +32,15 @@ XMin3 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMin4 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Regenerative pull-up, weak enough that the input at VRST clears it
 XMfb  x    n1   vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Wire load on the starved node
 Cx    x    vss  2f
 
 * Inverter chain
+* The first inverter is NMOS-heavy so it switches low on the starved node.
 XMp1  n1   x    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn1  n1   x    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1

@@ -7,8 +7,9 @@
 
 * ------------------------------------------------------------------------------
 * Set gate, armed while the hold-off is low
-* The set input does not look at q, so it lasts until trig is released and the latch always settles.
 * ------------------------------------------------------------------------------
+* The set input does not look at q, so it lasts until trig is released and the
+* latch always settles.
 XMsp1 sp1  trig vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMsp2 set  hold sp1  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
@@ -74,6 +75,8 @@ XMwn4 width wb2 vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Hold-off, from the end of the pulse, pull-up starved from VBDI
 * ------------------------------------------------------------------------------
+* At least 6 ns after the pulse at fast, so a re-fire in overload comes 10 ns
+* or more after the previous rising edge
 XMhs  hs   vbdi vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMhp1 hr   width hs  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1

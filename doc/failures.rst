@@ -123,3 +123,14 @@ At zero input without the shunt the photodiode node has no defined operating
 point beyond pA leakage, and the first offset runs gave INT slopes that changed
 sign between runs and a pulse with INT far above the trip (offset, typical and
 fast). The offset row stays open until the bench gives a repeatable figure.
+
+1.11 Run time of the channel benches
+------------------------------------
+
+The first whole run took 34 minutes on 8 cores (signoff run, schematic), over
+the 30 minutes that CI aims at. Its longest runs were the start-up bench at
+fast, with its overload steps of 10 us at 200 uA firing the one-shot about
+every 12 ns, and the supply bench, whose 478 counter cells cost more than the
+channel itself. The overload steps were cut to 4 us, which still drives the
+photodiode node to its overload level, and the supply bench averages over four
+periods with a coarser step limit.

@@ -40,7 +40,33 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure from `signoff run
+signoff/twilight_tally.toml` (the run that `make test` starts), at the corner
+named, with the bench of the row in brackets. Nothing is drawn or extracted
+yet, and no model exists yet. The corners are typical (tt, 27 C, 1.8 V), slow
+(ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low).
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Counts in one k = 3 frame at 100 nA, trim code 12 (channel) | 296 to 314 at typical, 244 to 407 | 306 | 267 | 342 | met |
+| Frame count less PULSE edges (channel) | -1 to 1 | 0 | 0 | 0 | met |
+| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.33 fC | | | met |
+| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 79.83 to 81.31 fC | 78.88 to 82.23 fC | 80.09 to 81.49 fC | met |
+| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 14.99% | 5.88% | 20.20% | met |
+| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 22.99% | 46.20% | 5.84% | met |
+| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 2.08% | 6.59% | 1.22% | open |
+| Offset at zero input (offset) | -40 pA to 40 pA | | | no figure | open |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | SUPPLY | | | SUPPLY_STATUS |
+| Power-up and overload recovery to steady period (startup) | at most 100 us | STARTUP_SETTLE | | | |
+| Longest reset pulse (startup) | at most 50 ns | STARTUP_RESET | | | |
+| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 1.15 | 1.02 | 1.23 | unmet |
+| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 6.10% | 18.40% | 3.27% | unmet |
+
+The trim codes that the tester picks at 27 C and 1.8 V are 12 at typical, 6
+at slow and 21 at fast (trim). With 200 nA on the photodiode during the search
+the typical code is still 12. The model, the logic bench and the counter's
+flow are not built yet, and their rows are open in `signoff/pending` with
+every other part of the specification that is not built.
 
 ## 3. Use
 
