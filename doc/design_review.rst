@@ -88,8 +88,9 @@ run that covers it.
        low.
      - medium
      - The supply bench includes the counter as its synthesised netlist of
-       kit cells.
-     - supply bench with and without the counter
+       kit cells, 478 cells on separate supply. It reads 3.33 uA in all, of
+       which the counter draws 0.54 uA (supply, typical).
+     - supply bench, channel and counter supplies apart
    * - R9
      - A known input stepped within the offset run reaches INT at about 1%,
        so the offset reads 100 times high.

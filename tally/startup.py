@@ -17,6 +17,7 @@ POWER_FRACTION = 0.9
 STEADY_PERIODS = 8
 SETTLE_BAND    = 0.01
 MIN_EDGES      = 12
+STUCK_S        = 50e-9
 COLUMNS        = ["time", "v(vdd)", "v(pulse)", "iph"]
 
 
@@ -95,10 +96,14 @@ def measure(data):
     current = np.real(data["iph"])
     vdd = float(supply[-1])
 
+    # A pulse still high at the end fails once it is longer than the longest
+    # allowed reset. A shorter one may be an ordinary pulse that the end of the
+    # run cut, so it is left out.
     pulse = edges.find_edges(time, data["v(pulse)"], vdd)
-    if pulse.ends_high:
-        raise MeasurementError("PULSE is still high at the end of the run")
-    widths = edges.high_widths(pulse).widths
+    if pulse.ends_high and time[-1] - pulse.rising[-1] > STUCK_S:
+        raise MeasurementError("PULSE is still high at the end of the run, for "
+                               f"{(time[-1] - pulse.rising[-1]) * 1e9:.1f} ns")
+    widths = edges.high_widths(pulse, allow_unfinished=True).widths
     if widths.size == 0:
         raise MeasurementError("no whole PULSE in the run")
 

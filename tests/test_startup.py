@@ -139,3 +139,30 @@ def test_missing_second_run_fails(write_wrdata, tmp_path, capsys):
     build(write_wrdata, **SLOW_FIRST)
     assert startup.main([str(tmp_path), "--file", "startup.dat", "--file", "dark.dat"]) != 0
     assert capsys.readouterr().out == ""
+
+
+def cut_after_last_rise(write_wrdata, path, after_ns):
+    """The same run, ended after_ns into its last pulse."""
+    data = startup.wrdata.read(path, startup.COLUMNS)
+    rise = startup.edges.find_edges(data["time"], data["v(pulse)"], VDD).rising[-1]
+    end = rise + after_ns * NS
+    keep = data["time"] < end
+    columns = {name: np.append(data[name][keep], np.interp(end, data["time"], data[name]))
+               for name in startup.COLUMNS}
+    columns["time"][-1] = end
+    columns["v(pulse)"][-1] = VDD
+    return write_wrdata("startup.dat", columns)
+
+
+def test_pulse_cut_by_the_end_is_left_out(write_wrdata):
+    whole = run(build(write_wrdata, **SLOW_FIRST))
+    cut = run(cut_after_last_rise(write_wrdata, build(write_wrdata, **SLOW_FIRST), 2))
+    assert cut["longest_reset_ns"] == pytest.approx(whole["longest_reset_ns"], abs=1e-3)
+    assert cut["min_period_ns"] == pytest.approx(whole["min_period_ns"], abs=1e-3)
+
+
+def test_pulse_high_past_the_stuck_limit_fails(write_wrdata):
+    settings = dict(SLOW_FIRST, last_width=1.0)
+    path = cut_after_last_rise(write_wrdata, build(write_wrdata, **settings), 60)
+    with pytest.raises(startup.MeasurementError, match="still high"):
+        run(path)
