@@ -56,8 +56,10 @@ run that covers it.
      - In overload the one-shot re-fires every 4 ns to 6 ns and a 20-bit count
        aliases to a plausible reading.
      - high
-     - Hold-off of at least 10 ns from each rising edge, re-fire while trig
-       stays asserted, 22-bit Gray count.
+     - Hold-off from the end of each pulse, re-fire while trig stays
+       asserted, 22-bit Gray count. The shortest period in overload is
+       12.4 ns at typical but 6.6 ns at fast (startup), so the 10 ns rule is
+       still open at fast.
      - startup bench with steps to 200 uA (min_period_ns); logic bench at
        k = 8 (not built yet)
    * - R5

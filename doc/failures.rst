@@ -134,3 +134,16 @@ every 12 ns, and the supply bench, whose 478 counter cells cost more than the
 channel itself. The overload steps were cut to 4 us, which still drives the
 photodiode node to its overload level, and the supply bench averages over four
 periods with a coarser step limit.
+
+1.12 Hold-off at fast (open)
+----------------------------
+
+In the overload steps of the start-up bench the shortest PULSE period is
+12.4 ns at typical and 25.2 ns at slow but 6.6 ns at fast (startup, CI run of
+commit d1e721f), against the rule that the one-shot never fires again within
+10 ns of its previous rising edge. The hold-off starts at the end of the pulse
+and its pull-up, starved from VBDI, is strongest at fast, so the pulse width
+and the hold-off both shrink there. No row of the specification holds this
+figure, and the counter's 22 bits do not alias below 537 MHz, so it is listed
+as an open item of the project until the hold-off capacitor is resized and the
+start-up bench is run again.

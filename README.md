@@ -40,9 +40,10 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 
 ## 2. Results
 
-Every figure below is a schematic figure from `signoff run
-signoff/twilight_tally.toml` (the run that `make test` starts), at the corner
-named, with the bench of the row in brackets. Nothing is drawn or extracted
+Every figure below is a schematic figure from the `signoff run
+signoff/twilight_tally.toml` that `bash .ci/run` started on a clean clone of
+commit d1e721f (1707 s on 8 cores, SIGNOFF OPEN), at the corner named, with
+the bench of the row in brackets. Nothing is drawn or extracted
 yet, and no model exists yet. The corners are typical (tt, 27 C, 1.8 V), slow
 (ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low).
 
@@ -56,9 +57,10 @@ yet, and no model exists yet. The corners are typical (tt, 27 C, 1.8 V), slow
 | Trim spare above code 31, 10 samples (trimrange) | at least 5% | 22.99% | 46.20% | 5.84% | met |
 | Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 2.08% | 6.59% | 1.22% | open |
 | Offset at zero input (offset) | -40 pA to 40 pA | | | no figure | open |
-| Supply current at 100 nA with the counter (supply) | at most 10 uA | SUPPLY | | | SUPPLY_STATUS |
-| Power-up and overload recovery to steady period (startup) | at most 100 us | STARTUP_SETTLE | | | |
-| Longest reset pulse (startup) | at most 50 ns | STARTUP_RESET | | | |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | 3.33 uA (0.54 uA in the counter) | | | met |
+| Power-up, dark start and overload recovery to steady period (startup) | at most 100 us | 36.9 us | 34.9 us | 42.8 us | met |
+| Longest reset pulse (startup) | at most 50 ns | 6.06 ns | 6.46 ns | 6.17 ns | met |
+| Shortest PULSE period, overload to 200 uA (startup) | at least 10 ns (hold-off rule of the design) | 12.4 ns | 25.2 ns | 6.6 ns | missed at fast, open |
 | Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 1.15 | 1.02 | 1.23 | unmet |
 | Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 6.10% | 18.40% | 3.27% | unmet |
 
