@@ -86,7 +86,9 @@ A width set by a PMOS pull-up starved from VBDI charging a MIM capacitor ranged
 from 2.4 ns to 7.3 ns over the corners and hold points (reset bench), because
 the PMOS current and the MIM move apart. The width now comes from an NMOS
 pull-down with its gate on VDD discharging an NMOS gate capacitance, which
-gives 3.3 ns to 6.2 ns.
+gives 3.5 ns to 6.15 ns (reset bench, three corners and four hold points).
+The widest, 6.15 ns at slow, 70 C and 1.75 V, is still above the 6 ns of the
+PULSE pin and is listed as open.
 
 1.7 Simulator step control
 --------------------------
