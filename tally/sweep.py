@@ -3,9 +3,7 @@
 # Linearity runs at the code the tester picks
 # ==============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 from tally import MeasurementError, linearity, post, spice, tester
 
@@ -23,15 +21,9 @@ def run_point(folder, header, netlist, code, nano):
 def main(argv=None):
     try:
         folder = post.run_dir(None)
-        header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-        netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-        if not header.is_file() or not netlist.is_file():
-            raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+        header, netlist, trim_header = tester.trim_inputs(folder)
 
         # Code of this process at 27 C and 1.8 V
-        trim_header = folder / "trim_header.spice"
-        trim_header.write_text(spice.header_at(header.read_text(), tester.TRIM_TEMP,
-                                               tester.TRIM_VDD))
         code, _ = tester.search(folder, netlist, trim_header, 0.0)
 
         for nano in linearity.WIDE_NA:

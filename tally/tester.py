@@ -71,25 +71,33 @@ def search(folder, netlist, trim_header, ipd):
         test=True, ipd=ipd))
 
 
+def trim_inputs(folder):
+    """Header, netlist and a trim-point copy of the header for a command bench.
+
+    The copy holds 27 C and 1.8 V, so a search at this process can run from any
+    point of supply and temperature.
+    """
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not header.is_file() or not netlist.is_file():
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+    trim_header = Path(folder) / "trim_header.spice"
+    trim_header.write_text(spice.header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
+    return header, netlist, trim_header
+
+
 @post.guarded
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim search and charge per count")
     parser.add_argument("--pd-check", action="store_true",
                         help="repeat the search with 200 nA on the photodiode, at the trim point only")
-    parser.add_argument("--search-only", action="store_true",
-                        help="stop after the search at the trim point")
     arguments = parser.parse_args(argv)
 
     folder = post.run_dir(None)
-    header_path = Path(os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not header_path.is_file() or not netlist.is_file():
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+    header_path, netlist, trim_header = trim_inputs(folder)
     vdd = post.env_float("SIGNOFF_VDD")
 
     # Search at 27 C and 1.8 V of this process
-    trim_header = folder / "trim_header.spice"
-    trim_header.write_text(spice.header_at(header_path.read_text(), TRIM_TEMP, TRIM_VDD))
     code, measured = search(folder, netlist, trim_header, 0.0)
     figures = [("code", code), ("search_q_fc", measured[code] * 1e15)]
     # The repeat depends on the process alone, so it runs once, at the trim point.
@@ -98,8 +106,6 @@ def main(argv=None):
     if arguments.pd_check and at_trim_point:
         code_lit, _ = search(folder, netlist, trim_header, 200e-9)
         figures.append(("code_pd200", code_lit))
-    if arguments.search_only:
-        return figures
 
     # Charge per count through PD at this point
     charge = charge_per_count(folder, header_path, netlist, code, vdd, "measure",

@@ -55,3 +55,26 @@ def test_header_at_missing_line_fails():
 def test_channel_deck_rejects_bad_code():
     with pytest.raises(MeasurementError):
         spice.channel_deck("h", "n", "w.dat", 32, "1u")
+
+
+def test_trim_inputs_writes_trim_point_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    from tally.tester import trim_inputs
+    found_header, found_netlist, trim_header = trim_inputs(tmp_path)
+    assert (found_header, found_netlist) == (header, netlist)
+    assert ".temp 27\n" in trim_header.read_text() and ".param vdd=1.8\n" in trim_header.read_text()
+
+
+def test_trim_inputs_missing_netlist_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    from tally.tester import trim_inputs
+    with pytest.raises(MeasurementError):
+        trim_inputs(tmp_path)
