@@ -1,66 +1,0 @@
-* run at ff, 1.85 V, 70 C, res low, cap low
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
-.option seed=1 
-.temp 70
-.param vdd=1.85
-.include cells.spice
-.param vbdi=0.53 vrst=0.75
-Vdd  vdd 0 {vdd}
-Vbdi vbdi_src 0 {vbdi}
-Rbdi vbdi_src vbdi 10k
-Vint_lo int_lo 0 0.64
-Xdi_lo pd_lo int_lo vbdi 0 tally_di
-Ipd_lo pd_lo 0 2n
-Rpd_lo pd_lo 0 10G
-Vint_hi int_hi 0 0.64
-Xdi_hi pd_hi int_hi vbdi 0 tally_di
-Ipd_hi pd_hi 0 200n
-Rpd_hi pd_hi 0 10G
-Vth_d th_d 0 {vrst+0.1}
-Vth_g th_g 0 {vrst}
-Vth_s th_s 0 {vrst}
-Xsw_th th_d th_g th_s 0 sky130_fd_pr__nfet_01v8 l=0.5 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Von_d on_d 0 {vrst+0.01}
-Von_s on_s 0 {vrst}
-Xsw_on on_d vdd on_s 0 sky130_fd_pr__nfet_01v8 l=0.5 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-.control
-set num_threads=1
-op
-let v_pd_2n_mv   = 1000*v(pd_lo)
-let v_pd_200n_mv = 1000*v(pd_hi)
-let vgs_di_200n_mv = 1000*(v(vbdi)-v(pd_hi))
-let ron_reset_ohm = 0.01/(-i(Von_d))
-echo "v_pd_2n_mv = $&v_pd_2n_mv"
-echo "v_pd_200n_mv = $&v_pd_200n_mv"
-echo "vgs_di_200n_mv = $&vgs_di_200n_mv"
-echo "ron_reset_ohm = $&ron_reset_ohm"
-dc Vth_g 0.75 1.85 1m
-meas dc vg_at_ith when i(Vth_d)=-1.8u
-let vth_reset_mv = 1000*(vg_at_ith-0.75)
-echo "vth_reset_mv = $&vth_reset_mv"
-.endc
-.param vdd=1.85
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.param signoff_spare0=0 signoff_spare1=0 signoff_spare2=0 signoff_spare3=0 signoff_spare4=0 signoff_spare5=0 signoff_spare6=0 signoff_spare7=0 signoff_spare8=0 signoff_spare9=0 signoff_spare10=0 signoff_spare11=0 signoff_spare12=0 signoff_spare13=0 signoff_spare14=0 signoff_spare15=0 signoff_spare16=0 signoff_spare17=0 signoff_spare18=0 signoff_spare19=0 signoff_spare20=0 signoff_spare21=0 signoff_spare22=0 signoff_spare23=0 signoff_spare24=0 signoff_spare25=0 signoff_spare26=0 signoff_spare27=0 signoff_spare28=0 signoff_spare29=0 signoff_spare30=0 signoff_spare31=0 signoff_spare32=0 signoff_spare33=0 signoff_spare34=0 signoff_spare35=0 signoff_spare36=0 signoff_spare37=0 signoff_spare38=0 signoff_spare39=0 signoff_spare40=0 signoff_spare41=0 signoff_spare42=0 signoff_spare43=0 signoff_spare44=0 signoff_spare45=0 signoff_spare46=0 signoff_spare47=0 signoff_spare48=0 signoff_spare49=0 signoff_spare50=0 signoff_spare51=0 signoff_spare52=0 signoff_spare53=0 signoff_spare54=0 signoff_spare55=0 signoff_spare56=0 signoff_spare57=0 signoff_spare58=0 signoff_spare59=0 signoff_spare60=0 signoff_spare61=0 signoff_spare62=0 signoff_spare63=0 signoff_spare64=0 signoff_spare65=0 signoff_spare66=0 signoff_spare67=0 signoff_spare68=0 signoff_spare69=0 signoff_spare70=0 signoff_spare71=0 signoff_spare72=0 signoff_spare73=0 signoff_spare74=0 signoff_spare75=0 signoff_spare76=0 signoff_spare77=0 signoff_spare78=0 signoff_spare79=0 signoff_spare80=0 signoff_spare81=0 signoff_spare82=0 signoff_spare83=0 signoff_spare84=0 signoff_spare85=0 signoff_spare86=0 signoff_spare87=0 signoff_spare88=0 signoff_spare89=0 signoff_spare90=0 signoff_spare91=0 signoff_spare92=0 signoff_spare93=0 signoff_spare94=0 signoff_spare95=0 signoff_spare96=0 signoff_spare97=0 signoff_spare98=0 signoff_spare99=0
-.end
