@@ -39,11 +39,17 @@ echo "v_pd_2n_mv = $&v_pd_2n_mv"
 echo "v_pd_200n_mv = $&v_pd_200n_mv"
 echo "vgs_di_200n_mv = $&vgs_di_200n_mv"
 echo "ron_reset_ohm = $&ron_reset_ohm"
+let supply_mv = 1000*v(vdd)
+set supply_mv = "$&supply_mv"
 
 * Constant-current threshold at 0.1 uA * W/L
 dc Vth_g 0.75 1.85 1m
 meas dc vg_at_ith when i(Vth_d)=-1.8u
 let vth_reset_mv = 1000*(vg_at_ith-0.75)
 echo "vth_reset_mv = $&vth_reset_mv"
+
+* Overdrive of the reset switch with its gate at VDD and its source at VRST
+let reset_overdrive_mv = $supply_mv - 750 - vth_reset_mv
+echo "reset_overdrive_mv = $&reset_overdrive_mv"
 .endc
 .end

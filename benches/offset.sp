@@ -1,67 +1,106 @@
-* offset.sp: input offset current from the INT slope at rest
+* offset.sp: input offset current at DC with INT held
 * ==============================================================================
 * offset.sp
-* Offset current at zero input from INT slopes
+* Offset current at zero input, INT held at DC
 * ==============================================================================
 
 .include cells/tally_core.spice
 .include cells/tally_afe.spice
 .include benches/tally_bench.inc
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15
 
-.param ipd=0
+* The offset is a few pA, so the solver's own shunt on every node must be far
+* below it: 1e-18 S leaves under 1 aA at 1 V.
+.option gmin=1e-18 abstol=1e-16 reltol=1e-6 itl1=500 itl6=500
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
-Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code=13
+Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code=16
 
-* Photodiode without its shunt, so only the channel's own leakage is seen
-Iph  pd 0 {ipd}
-Cpd  pd 0 20p
-Rtin tin 0 1k
-Rtest test 0 1k
+* Photodiode without its shunt, so PD finds its own operating point
+Iknown pd 0 0
+Cpd    pd 0 20p
+Rtin   tin 0 1k
+Rtest  test 0 1k
 Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_afe
 Cpulse pulse 0 60f
 
-* Each run starts from its own operating point with INT in mid-swing.
-.ic v(xafe.xcore.int)=0.65 v(xafe.xcore.xreset.q)=0
+* INT held across its swing, from just above the trip to VRST
+Vhold hold 0 0.75
+Rhold hold xafe.xcore.int 1
+
+* The one-shot rests with its latch cleared.
+.nodeset v(xafe.xcore.xreset.q)=0
 
 .control
 set num_threads=1
-save v(xafe.xcore.int) v(pulse)
 
+* ------------------------------------------------------------------------------
 * Zero input
-alterparam ipd=0
-reset
-tran 0.5u 3m 0 2u
-meas tran zero_a find v(xafe.xcore.int) at=1m
-meas tran zero_b find v(xafe.xcore.int) at=2m
-meas tran zero_c find v(xafe.xcore.int) at=3m
-meas tran zero_pulse max v(pulse)
-let slope_zero_1 = (zero_b - zero_a)/1m
-let slope_zero_2 = (zero_c - zero_b)/1m
+* ------------------------------------------------------------------------------
+dc Vhold 0.55 0.75 0.05
+meas dc zero_0 find i(Vhold) at=0.55
+meas dc zero_1 find i(Vhold) at=0.60
+meas dc zero_2 find i(Vhold) at=0.65
+meas dc zero_3 find i(Vhold) at=0.70
+meas dc zero_4 find i(Vhold) at=0.75
+meas dc pd_zero find v(pd) at=0.65
 
-* Known input of 50 pA
-alterparam ipd=50p
-reset
-tran 0.5u 3m 0 2u
-meas tran known_a find v(xafe.xcore.int) at=1m
-meas tran known_b find v(xafe.xcore.int) at=2m
-meas tran known_c find v(xafe.xcore.int) at=3m
-meas tran known_pulse max v(pulse)
-let slope_known_1 = (known_b - known_a)/1m
-let slope_known_2 = (known_c - known_b)/1m
+* Each analysis writes a plot of its own, so the values are carried in variables.
+set zero_0 = "$&zero_0"
+set zero_1 = "$&zero_1"
+set zero_2 = "$&zero_2"
+set zero_3 = "$&zero_3"
+set zero_4 = "$&zero_4"
+set pd_zero = "$&pd_zero"
 
-* The known input calibrates the capacitance on INT.
-let slope_zero  = (slope_zero_1 + slope_zero_2)/2
-let slope_known = (slope_known_1 + slope_known_2)/2
-let cint_ff = 1e15*(-50p)/(slope_known - slope_zero)
-let i_pa = 1e12*(-slope_zero)*cint_ff*1e-15
-let drift_zero_pct  = 100*abs(slope_zero_2 - slope_zero_1)/abs(slope_zero)
-let drift_known_pct = 100*abs(slope_known_2 - slope_known_1)/abs(slope_known)
-echo "cint_ff = $&cint_ff"
-echo "drift_zero_pct = $&drift_zero_pct"
-echo "drift_known_pct = $&drift_known_pct"
-echo "i_pa = $&i_pa"
+* ------------------------------------------------------------------------------
+* Known 20 pA photocurrent
+* ------------------------------------------------------------------------------
+alter Iknown dc=20p
+dc Vhold 0.55 0.75 0.05
+meas dc known_0 find i(Vhold) at=0.55
+meas dc known_1 find i(Vhold) at=0.60
+meas dc known_2 find i(Vhold) at=0.65
+meas dc known_3 find i(Vhold) at=0.70
+meas dc known_4 find i(Vhold) at=0.75
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* The channel draws current out of INT as a photocurrent does, and the source
+* holding INT supplies it, so the offset is -i(Vhold).
+let offsets = vector(5)
+let offsets[0] = -1e12*$zero_0
+let offsets[1] = -1e12*$zero_1
+let offsets[2] = -1e12*$zero_2
+let offsets[3] = -1e12*$zero_3
+let offsets[4] = -1e12*$zero_4
+let steps = vector(5)
+let steps[0] = -1e12*(known_0 - $zero_0)
+let steps[1] = -1e12*(known_1 - $zero_1)
+let steps[2] = -1e12*(known_2 - $zero_2)
+let steps[3] = -1e12*(known_3 - $zero_3)
+let steps[4] = -1e12*(known_4 - $zero_4)
+
+* Worst of the swing, with its sign
+let worst = 0
+let known_worst = 0
+foreach point 0 1 2 3 4
+  let value = offsets[$point]
+  let step = steps[$point]
+  let step_error = 100*(step - 20)/20
+  echo "i_pa_$point = $&value"
+  echo "known_error_pct_$point = $&step_error"
+  if abs(value) > abs(worst)
+    let worst = value
+  end
+  if abs(step_error) > abs(known_worst)
+    let known_worst = step_error
+  end
+end
+let v_pd_zero_mv = 1000*$pd_zero
+echo "v_pd_zero_mv = $&v_pd_zero_mv"
+echo "i_pa = $&worst"
+echo "known_error_pct = $&known_worst"
 .endc
 .end

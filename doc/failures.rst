@@ -118,13 +118,23 @@ The first base of 8.78 um gave 81.5 fC at code 0 (trim bench, typical),
 because the detector input, the switch, its dummy and the input device add
 about 100 fF to INT. The base was cut to 6.65 um from the trim range runs.
 
-1.10 Offset bench (open)
-------------------------
+1.10 Offset bench
+-----------------
 
 At zero input without the shunt the photodiode node has no defined operating
 point beyond pA leakage, and the first offset runs gave INT slopes that changed
 sign between runs and a pulse with INT far above the trip (offset, typical and
-fast). The offset row stays open until the bench gives a repeatable figure.
+fast). At a few pA the photodiode node on 20 pF settles over seconds, so a
+transient of a few ms measures that settling and not the offset. In the
+transient at fast the input device charged the node for the whole 3 ms run and
+INT fell at about 60 pA equivalent.
+
+The bench now measures at DC. INT is held by a source at five points from
+0.55 V to 0.75 V, the photodiode node finds its own operating point with TEST
+low and no shunt, and gmin is 1e-18 S. A known 20 pA at the photodiode must
+read 20 pA more within 10% (row offset_known), and a point that does not
+converge voids the run. The offset at fast is 11.27 pA with the known current
+read 0.30% low (offset bench, fast, `signoff sim` of this change).
 
 1.11 Run time of the channel benches
 ------------------------------------

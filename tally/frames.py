@@ -82,6 +82,38 @@ def check_strobe(data, vdd, latency, strobe, k=None):
                   edges.count_in_window(pulse, start, stop))
 
 
+def carry_error(pulse, reference, window):
+    """PULSE edges in a window less those a steady rate gives.
+
+    The rate is the mean PULSE period over the reference window. The residue
+    carried into the window is the time since the last PULSE before it, so a
+    steady rate fills the window with floor((stop - last) / period) edges.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    inside = pulse[(pulse >= reference[0]) & (pulse < reference[1])]
+    if inside.size < 3:
+        raise MeasurementError(
+            f"{inside.size} PULSE edges in the reference window, at least 3 needed")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    start, stop = window
+    if not stop > start:
+        raise MeasurementError(f"window {start} to {stop} is empty")
+    before = pulse[pulse < start]
+    if before.size == 0:
+        raise MeasurementError("no PULSE edge before the window carries its residue")
+    expected = int(np.floor((stop - before[-1]) / period))
+    return edges.count_in_window(pulse, start, stop) - expected
+
+
+def pulse_summary(data, vdd):
+    """First PULSE rising edge in us and the widest whole PULSE in ns."""
+    pulse = edges.find_edges(data["time"], data["v(pulse)"], vdd)
+    widths = edges.high_widths(pulse, allow_unfinished=True).widths
+    if widths.size == 0:
+        raise MeasurementError("no whole PULSE in the data")
+    return [1e6 * float(pulse.rising[0]), 1e9 * float(widths.max())]
+
+
 @post.guarded
 def main(argv=None):
     parser = argparse.ArgumentParser(
@@ -93,13 +125,26 @@ def main(argv=None):
                         help="CLK periods from the frame edge to the strobe's CLK edge")
     parser.add_argument("--frame", type=int, required=True, help="strobe number, from 1")
     parser.add_argument("--k", type=int, help="frame length 2^k periods, for strobe 1")
+    parser.add_argument("--pulses", action="store_true",
+                        help="also print the first PULSE time and the widest PULSE")
+    parser.add_argument("--reference", type=int,
+                        help="strobe whose PULSE rate the frame is checked against")
     arguments = parser.parse_args(argv)
 
     folder = post.run_dir(arguments.folder)
     vdd = post.env_float("SIGNOFF_VDD")
     data = wrdata.read(folder / arguments.file, COLUMNS)
     result = check_strobe(data, vdd, arguments.latency, arguments.frame, arguments.k)
-    return [("count", result.count), ("count_error", result.error)]
+    figures = [("count", result.count), ("count_error", result.error)]
+    if arguments.reference is not None:
+        reference = check_strobe(data, vdd, arguments.latency, arguments.reference, arguments.k)
+        pulse = edges.find_edges(data["time"], data["v(pulse)"], vdd).rising
+        figures.append(("carry_error", carry_error(
+            pulse, (reference.start, reference.stop), (result.start, result.stop))))
+    if arguments.pulses:
+        first, widest = pulse_summary(data, vdd)
+        figures += [("first_pulse_us", first), ("pulse_width_max_ns", widest)]
+    return figures
 
 
 if __name__ == "__main__":

@@ -135,3 +135,101 @@ def test_missing_count_bits(write_wrdata, vdd, tmp_path, capsys):
                                  "v(frame)": [0, 0]})
     assert frames.main([str(tmp_path), "--latency", "3", "--frame", "2"]) != 0
     assert "v(count0)" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Residue carried into a frame
+# ------------------------------------------------------------------------------
+PERIOD = 0.8e-6
+
+
+def steady_pulses(first, stop, period=PERIOD):
+    return np.arange(first, stop, period)
+
+
+def test_carry_error_steady_rate_is_zero():
+    pulse = steady_pulses(0.31e-6, 100e-6)
+    for start in (20e-6, 20.05e-6, 20.75e-6):
+        assert frames.carry_error(pulse, (1e-6, 19e-6), (start, start + 40e-6)) == 0
+
+
+def test_carry_error_counts_extra_and_missing_edges():
+    base = steady_pulses(0.31e-6, 100e-6)
+    window = (40e-6, 80e-6)
+
+    # Six extra edges inside the window, as a recharged input would give
+    extra = np.sort(np.concatenate([base, 50.1e-6 + 0.1e-6 * np.arange(6)]))
+    assert frames.carry_error(extra, (1e-6, 39e-6), window) == 6
+
+    # A rate that halves at the window start reads about half the edges short
+    halved = np.concatenate([base[base < window[0]],
+                             steady_pulses(base[base < window[0]][-1] + 2 * PERIOD,
+                                           100e-6, 2 * PERIOD)])
+    assert frames.carry_error(halved, (1e-6, 39e-6), window) == -25
+
+
+def test_carry_error_uses_the_residue_not_the_window_length():
+    pulse = steady_pulses(0.31e-6, 100e-6)
+    last = pulse[pulse < 40e-6][-1]
+
+    # A window that opens just after an edge and one that opens just before
+    # the next hold the same steady count only because of the residue.
+    early = frames.carry_error(pulse, (1e-6, 30e-6), (last + 1e-9, last + 1e-9 + 40.4e-6))
+    late = frames.carry_error(pulse, (1e-6, 30e-6),
+                              (last + PERIOD - 1e-9, last + PERIOD - 1e-9 + 40.4e-6))
+    assert (early, late) == (0, 0)
+    assert frames.edges.count_in_window(pulse, last + 1e-9, last + 1e-9 + 40.4e-6) == 50
+    assert frames.edges.count_in_window(
+        pulse, last + PERIOD - 1e-9, last + PERIOD - 1e-9 + 40.4e-6) == 51
+
+
+@pytest.mark.parametrize("pulse, reference, window, message", [
+    (np.array([1e-6, 2e-6]), (0, 3e-6), (4e-6, 8e-6), "2 PULSE edges"),
+    (steady_pulses(10e-6, 30e-6), (10e-6, 20e-6), (5e-6, 9e-6), "no PULSE edge before"),
+    (steady_pulses(0, 30e-6), (0, 10e-6), (20e-6, 20e-6), "is empty"),
+])
+def test_carry_error_failures(pulse, reference, window, message):
+    with pytest.raises(frames.MeasurementError, match=message):
+        frames.carry_error(pulse, reference, window)
+
+
+def test_post_script_prints_carry_error(write_wrdata, vdd, tmp_path, capsys):
+    build(write_wrdata, reference())
+    arguments = [str(tmp_path), "--latency", str(LATENCY), "--frame", "2", "--k", str(K),
+                 "--reference", "1"]
+    assert frames.main(arguments) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == [f"count = {reference()[1]}", "count_error = 0"]
+    assert lines[2].startswith("carry_error = ")
+
+
+def test_post_script_prints_pulse_summary(write_wrdata, vdd, tmp_path, capsys):
+    build(write_wrdata, reference())
+    arguments = [str(tmp_path), "--latency", str(LATENCY), "--frame", "2", "--pulses"]
+    assert frames.main(arguments) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["first_pulse_us"]) == pytest.approx(pulse_times()[0] * 1e6, abs=1e-3)
+    assert float(lines["pulse_width_max_ns"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_pulse_summary_without_pulses_fails(write_wrdata, vdd, tmp_path, capsys):
+    columns = {"time": [0, 1e-6, 2e-6], "v(pulse)": [0, 0, 0], "v(clk)": [0, 0, 0],
+               "v(frame)": [0, 0, 0]}
+    columns.update({f"v(count{bit})": [0, 0, 0] for bit in range(16)})
+    write_wrdata("channel.dat", columns)
+    assert frames.main([str(tmp_path), "--latency", "3", "--frame", "1", "--k", "3",
+                        "--pulses"]) != 0
+
+
+@pytest.mark.parametrize("widths", [[3e-9, 6.5e-9, 4e-9], [6.5e-9, 3e-9, 4e-9]])
+def test_pulse_summary_picks_the_widest(write_wrdata, vdd, tmp_path, capsys, widths):
+    rises = np.array([2e-6, 3e-6, 4e-6])
+    pulse = pulse_corners(rises, widths, VDD)
+    grid = np.unique(np.concatenate([[0, 6e-6], pulse[0]]))
+    columns = {"time": grid, "v(pulse)": sample(grid, pulse),
+               "v(clk)": np.zeros(grid.size), "v(frame)": np.zeros(grid.size)}
+    data = {**columns, **{f"v(count{bit})": np.zeros(grid.size) for bit in range(16)}}
+    write_wrdata("channel.dat", data)
+    loaded = frames.wrdata.read(tmp_path / "channel.dat", frames.COLUMNS)
+    summary = frames.pulse_summary(loaded, VDD)
+    assert summary == pytest.approx([2.0, 6.5], abs=1e-3)
