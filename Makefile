@@ -9,7 +9,7 @@ CORES   ?= $(shell nproc)
 
 include flow/counter.mk
 
-.PHONY: all typ tester test pytest signoff corners mismatch layout drc lvs pex model datasheet
+.PHONY: all typ corners mismatch tester test pytest signoff layout drc lvs pex model datasheet
 
 all: counter-synth counter-cosim build/synth/kit_cells.spice
 
@@ -24,6 +24,20 @@ build/synth/kit_cells.spice:
 # ------------------------------------------------------------------------------
 typ: counter-cosim
 	signoff sim $(CONFIG) channel --corner typical
+
+# The channel over the three processes, both supplies and both temperatures,
+# then over ten fixed-seed mismatch samples at typical. Outside CI.
+corners: counter-cosim
+	mkdir -p build
+	signoff sim $(CONFIG) channel --corner typical,slow,fast --at vdd=1.75,1.85 \
+	  --at temp=0,70 -j $(CORES) --out build/corners > build/corners.log 2>&1; \
+	  status=$$?; cat build/corners.log; exit $$status
+
+mismatch: counter-cosim
+	mkdir -p build
+	signoff sim $(CONFIG) channel --corner typical --samples 10 -j $(CORES) \
+	  --out build/mismatch > build/mismatch.log 2>&1; \
+	  status=$$?; cat build/mismatch.log; exit $$status
 
 # The tester's code at typical goes into the channel testbench.
 tester:
@@ -50,6 +64,6 @@ signoff: counter-synth counter-cosim build/synth/kit_cells.spice
 # ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
-corners mismatch layout drc lvs pex model datasheet:
+layout drc lvs pex model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
