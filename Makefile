@@ -3,9 +3,12 @@
 # Build, simulate and sign off the channel
 # ==============================================================================
 
-CONFIG  := signoff/twilight_tally.toml
-CONFIGS := $(wildcard signoff/*.toml)
-CORES   ?= $(shell nproc)
+CONFIG     := signoff/twilight_tally.toml
+CONFIGS    := $(wildcard signoff/*.toml)
+CORES      ?= $(shell nproc)
+CORE       := signoff/tally_core.toml
+CORE_GDS   := build/layout/tally_core.gds
+PYTHON_EXE ?= python3
 
 include flow/counter.mk
 
@@ -52,7 +55,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: counter-synth counter-cosim build/synth/kit_cells.spice
+signoff: counter-synth counter-cosim build/synth/kit_cells.spice $(CORE_GDS)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -62,8 +65,25 @@ signoff: counter-synth counter-cosim build/synth/kit_cells.spice
 	done
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/tally_core.py
+
+$(CORE_GDS): layout/tally_core.py $(wildcard cells/tally_*.spice)
+	$(PYTHON_EXE) layout/tally_core.py
+
+drc lvs: $(CORE_GDS)
+	signoff run $(CORE) --only $@
+
+# Extraction also writes build/extracted/tally_core.spice for the benches.
+pex: $(CORE_GDS)
+	signoff run $(CORE) --only pex
+	signoff extract $(CORE) tally_core
+
+# ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
-layout drc lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

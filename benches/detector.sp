@@ -22,24 +22,27 @@ Xrst1 trig1 load1 vrst vbdi pulse1 vdd 0 tally_reset
 Cl1 load1 0 364f
 
 Cr2 int2 0 364f
-Ir2 int2 0 20n
+Ir2 int2 0 PWL(0 20n 1.5u 20n 1.501u 0)
 Xdet2 int2 vbdi trig2 vdd 0 tally_detect
 Xrst2 trig2 load2 vrst vbdi pulse2 vdd 0 tally_reset
 Cl2 load2 0 364f
 
 Cr3 int3 0 364f
-Ir3 int3 0 200n
+Ir3 int3 0 PWL(0 200n 1.5u 200n 1.501u 0)
 Xdet3 int3 vbdi trig3 vdd 0 tally_detect
 Xrst3 trig3 load3 vrst vbdi pulse3 vdd 0 tally_reset
 Cl3 load3 0 364f
 
-* Each ramp starts above the trip by 6, 12 and 30 mV, enough to reach its steady slope.
-.ic v(int1)=0.536 v(int2)=0.542 v(int3)=0.56 v(load1)=0.75 v(load2)=0.75 v(load3)=0.75
+* Each ramp starts above the trip by about 15, 12 and 30 mV, enough to reach its
+* steady slope. The slow ramp is given room because its trip moves by 7 mV over
+* the corners (ff, 70 C, 1.75 V trips lowest), and the fast ramps stop once past
+* their trip so their nodes stay inside the rails.
+.ic v(int1)=0.545 v(int2)=0.542 v(int3)=0.56 v(load1)=0.75 v(load2)=0.75 v(load3)=0.75
 
 .control
 set num_threads=1
 save v(int1) v(int2) v(int3) v(trig1) v(trig2) v(trig3) v(vbdi)
-tran 0.02n 1.6u 0 2n
+tran 0.02n 4.5u 0 2n
 
 * Trip at the falling edge of trig
 meas tran tt1 when v(trig1)=0.9 fall=1 from=20n

@@ -18,7 +18,7 @@ Cpd   pd 0 20p
 Rpd   pd 0 10G
 Rtin  tin 0 1k
 Rtest test 0 1k
-Xmux  pd tin test vbdi in vdd 0 tally_mux
+Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
 Xdi   in int_in vbdi 0 tally_di
 Vhold int_in 0 0.64
 

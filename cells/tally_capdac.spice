@@ -12,10 +12,6 @@
 * 6.65 x 6.65 um leaves over 5% of trim spare at both ends, with the blocks on INT.
 XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
-* Wire-load estimates until layout. The base bottom plate sits on vss, so its
-* own parasitic is shorted and only the top-plate straps across the array load INT.
-Cbase_plate top vss 2f
-
 * ------------------------------------------------------------------------------
 * Complement of each trim bit
 * ------------------------------------------------------------------------------
@@ -57,9 +53,6 @@ XMinv4p trim4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 * shared by the units of a group, which leaves five diffusions on INT instead of
 * 31 and keeps the cell at 92 devices. The shared devices are as wide as the
 * group, so every unit sees the same switch resistance.
-*
-* Wire-load estimates until layout: 0.8 fF on each plate (M3 area, fringe and
-* the via stack to its switches).
 
 * Group 0, 1 unit
 XMsink0b sink0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
@@ -71,7 +64,6 @@ XMtie0a top trim0_n tie0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 XMtie0c vdd trim0 tie0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCunit0_0 top plate0_0 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate0_0 plate0_0 vss 0.8f
 XMsink0_0 plate0_0 trim0 sink0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie0_0 plate0_0 trim0_n tie0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
@@ -87,13 +79,11 @@ XMtie1a top trim1_n tie1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
 XMtie1c vdd trim1 tie1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCunit1_0 top plate1_0 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate1_0 plate1_0 vss 0.8f
 XMsink1_0 plate1_0 trim1 sink1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie1_0 plate1_0 trim1_n tie1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit1_1 top plate1_1 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate1_1 plate1_1 vss 0.8f
 XMsink1_1 plate1_1 trim1 sink1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie1_1 plate1_1 trim1_n tie1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
@@ -109,25 +99,21 @@ XMtie2a top trim2_n tie2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 nf=1
 XMtie2c vdd trim2 tie2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCunit2_0 top plate2_0 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate2_0 plate2_0 vss 0.8f
 XMsink2_0 plate2_0 trim2 sink2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie2_0 plate2_0 trim2_n tie2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit2_1 top plate2_1 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate2_1 plate2_1 vss 0.8f
 XMsink2_1 plate2_1 trim2 sink2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie2_1 plate2_1 trim2_n tie2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit2_2 top plate2_2 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate2_2 plate2_2 vss 0.8f
 XMsink2_2 plate2_2 trim2 sink2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie2_2 plate2_2 trim2_n tie2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit2_3 top plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate2_3 plate2_3 vss 0.8f
 XMsink2_3 plate2_3 trim2 sink2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie2_3 plate2_3 trim2_n tie2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
@@ -143,49 +129,41 @@ XMtie3a top trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.36 nf=1
 XMtie3c vdd trim3 tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCunit3_0 top plate3_0 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_0 plate3_0 vss 0.8f
 XMsink3_0 plate3_0 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_0 plate3_0 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_1 top plate3_1 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_1 plate3_1 vss 0.8f
 XMsink3_1 plate3_1 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_1 plate3_1 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_2 top plate3_2 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_2 plate3_2 vss 0.8f
 XMsink3_2 plate3_2 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_2 plate3_2 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_3 top plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_3 plate3_3 vss 0.8f
 XMsink3_3 plate3_3 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_3 plate3_3 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_4 top plate3_4 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_4 plate3_4 vss 0.8f
 XMsink3_4 plate3_4 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_4 plate3_4 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_5 top plate3_5 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_5 plate3_5 vss 0.8f
 XMsink3_5 plate3_5 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_5 plate3_5 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_6 top plate3_6 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_6 plate3_6 vss 0.8f
 XMsink3_6 plate3_6 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_6 plate3_6 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit3_7 top plate3_7 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate3_7 plate3_7 vss 0.8f
 XMsink3_7 plate3_7 trim3 sink3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie3_7 plate3_7 trim3_n tie3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
@@ -201,97 +179,81 @@ XMtie4a top trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.72 nf=1
 XMtie4c vdd trim4 tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCunit4_0 top plate4_0 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_0 plate4_0 vss 0.8f
 XMsink4_0 plate4_0 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_0 plate4_0 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_1 top plate4_1 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_1 plate4_1 vss 0.8f
 XMsink4_1 plate4_1 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_1 plate4_1 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_2 top plate4_2 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_2 plate4_2 vss 0.8f
 XMsink4_2 plate4_2 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_2 plate4_2 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_3 top plate4_3 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_3 plate4_3 vss 0.8f
 XMsink4_3 plate4_3 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_3 plate4_3 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_4 top plate4_4 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_4 plate4_4 vss 0.8f
 XMsink4_4 plate4_4 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_4 plate4_4 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_5 top plate4_5 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_5 plate4_5 vss 0.8f
 XMsink4_5 plate4_5 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_5 plate4_5 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_6 top plate4_6 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_6 plate4_6 vss 0.8f
 XMsink4_6 plate4_6 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_6 plate4_6 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_7 top plate4_7 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_7 plate4_7 vss 0.8f
 XMsink4_7 plate4_7 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_7 plate4_7 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_8 top plate4_8 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_8 plate4_8 vss 0.8f
 XMsink4_8 plate4_8 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_8 plate4_8 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_9 top plate4_9 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_9 plate4_9 vss 0.8f
 XMsink4_9 plate4_9 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_9 plate4_9 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_10 top plate4_10 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_10 plate4_10 vss 0.8f
 XMsink4_10 plate4_10 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_10 plate4_10 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_11 top plate4_11 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_11 plate4_11 vss 0.8f
 XMsink4_11 plate4_11 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_11 plate4_11 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_12 top plate4_12 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_12 plate4_12 vss 0.8f
 XMsink4_12 plate4_12 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_12 plate4_12 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_13 top plate4_13 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_13 plate4_13 vss 0.8f
 XMsink4_13 plate4_13 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_13 plate4_13 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_14 top plate4_14 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_14 plate4_14 vss 0.8f
 XMsink4_14 plate4_14 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_14 plate4_14 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XCunit4_15 top plate4_15 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Cplate4_15 plate4_15 vss 0.8f
 XMsink4_15 plate4_15 trim4 sink4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.061 pd=1.42 ps=0.71
 XMtie4_15 plate4_15 trim4_n tie4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1

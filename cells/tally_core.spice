@@ -3,6 +3,12 @@
 * Integrator, detector and reset of one channel
 * ==============================================================================
 
+* Blocks
+.include tally_di.spice
+.include tally_capdac.spice
+.include tally_detect.spice
+.include tally_reset.spice
+
 .subckt tally_core in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd vss
 
 Xdi     in   int  vbdi vss  tally_di
@@ -15,9 +21,5 @@ Xreset  trig int  vrst vbdi pulse vdd vss tally_reset
 XCvrst1 vrst vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCvrst2 vrst vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCvbdi  vbdi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* Wire loads
-Cint  int  vss 5f
-Ctrig trig vss 2f
 
 .ends tally_core

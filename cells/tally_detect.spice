@@ -36,9 +36,6 @@ XMin4 x in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 XMfb  x    n1   vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Wire load on the starved node
-Cx    x    vss  2f
-
 * Inverter chain
 * The first inverter is NMOS-heavy so it switches low on the starved node.
 XMp1  n1   x    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1

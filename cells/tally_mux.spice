@@ -3,7 +3,7 @@
 * Input selector between photodiode and test current
 * ==============================================================================
 
-.subckt tally_mux pd tin test vbdi out vdd vss
+.subckt tally_mux pd tin test vbdi vrst out vdd vss
 
 * TEST complement
 XMip  testb test vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
@@ -28,7 +28,10 @@ XMdp  dump testb pd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Same size and gate as the input device, so PD keeps its bias while it is steered away.
-XMdump vdd vbdi dump vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8
+* Its drain sits on VRST, near INT, because with the drain on VDD its DIBL set PD
+* 7 mV away from its bias under the input device, and the first frame after TEST
+* lost two counts to recharging the photodiode.
+XMdump vrst vbdi dump vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * ------------------------------------------------------------------------------

@@ -140,8 +140,4 @@ XMop2 pulse pn  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2
 XMon2 pulse pn  vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* Wire loads
-Cgate  gate  vss 3f
-Cpulse pulse vss 5f
-
 .ends tally_reset

@@ -159,3 +159,25 @@ and the hold-off both shrink there. No row of the specification holds this
 figure, and the counter's 22 bits do not alias below 537 MHz, so it is listed
 as an open item of the project until the hold-off capacitor is resized and the
 start-up bench is run again.
+
+1.13 Wiring on INT in the drawn core (open)
+-------------------------------------------
+
+The drawn core passes DRC and LVS, but its extracted charge per count at
+100 nA and code 16 is 116.9 fC at typical against 81.2 fC on the schematic
+(core bench), and 103.7 fC to 142.2 fC over the three corners. Through the
+multiplexer the trim range at typical moved from 57 fC to 104 fC on the
+schematic to 101.7 fC to 132 fC (trimrange, two samples), so 80 fC is out of
+reach. The trim array routes each group's gate, sink and tie nodes in met2
+channels under every array row and down met1 spines to the shared switches,
+which makes the array 33 um wide and 98 um tall. A group's tie node sits on
+INT while the group is off, and each tie node carries 11 fF (group 0) to
+42 fF (group 4), mostly to VSS along its length. INT itself carries 66 fF, so
+about 180 fF is added at code 16 against the 36 fF that section 5.1 of the
+architecture allows for junctions and wiring.
+
+Spacing the tie spines and tracks from their neighbours and moving the tie
+switches beside the spines brought the tie loads at code 0 from 229 fF to
+117 fF. The array still has to be made compact, with the tie nodes kept short,
+or each unit's tie switch has to go straight to the INT plate above it, which
+puts one small junction per unit on INT in place of the shared tie node.

@@ -1,0 +1,31 @@
+* core.sp: untrimmed charge per count of the core at code 16
+* ==============================================================================
+* core.sp
+* Charge per count of the core alone at code 16
+* ==============================================================================
+
+.include cells/tally_core.spice
+.include benches/tally_bench.inc
+.option method=gear trtol=1
+
+Xsupply vdd 0 tally_supply
+Xrefs   vbdi vrst 0 tally_refs
+Xtrim   t0 t1 t2 t3 t4 0 tally_trim code=16
+Xpd     in 0 tally_photodiode iph=100n
+Xcore   in vbdi vrst t0 t1 t2 t3 t4 pulse vdd 0 tally_core
+Cpulse  pulse 0 60f
+
+.ic v(xcore.int)=0.74 v(xcore.xreset.q)=0
+
+.control
+set num_threads=1
+save v(pulse)
+tran 0.1n 12u 0 2n
+
+* Mean period over five periods after two start-up pulses
+meas tran ta when v(pulse)=0.9 rise=3
+meas tran tb when v(pulse)=0.9 rise=8
+let q16_fc = 100e-9*(tb - ta)/5*1e15
+echo "q16_fc = $&q16_fc"
+.endc
+.end
