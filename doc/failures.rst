@@ -181,3 +181,20 @@ switches beside the spines brought the tie loads at code 0 from 229 fF to
 117 fF. The array still has to be made compact, with the tie nodes kept short,
 or each unit's tie switch has to go straight to the INT plate above it, which
 puts one small junction per unit on INT in place of the shared tie node.
+
+1.14 First frame after TEST
+---------------------------
+
+With TEST high from the start, 200 nA on the photodiode falling to 100 nA
+before TEST drops, and 100 nA on TIN, the first frame on the photodiode read
+two counts fewer than the tester's rate and the carried residue give
+(channel, typical, 1.6 ns step limit, run ch_fine of this change). The PULSE
+period rose from 795 ns to 952 ns at the TEST edge and took about ten periods
+to recover. The dump device had its drain on VDD, so DIBL set the photodiode
+node 6.9 mV below its level under the input device, whose drain is INT, and
+the 20 pF of the photodiode took about 140 fC from INT to recharge. With the
+dump's drain on VRST the step is 0.8 mV (scratch deck of the TEST edge, 60 us
+at typical), and the carry error is 0, -1 and 0 at typical, slow and fast
+(channel, run ch_fix of this change). The remaining -1 at slow is the
+fraction of a count lost to the 0.8 mV step where the carried residue leaves
+the expected count within a fraction of its floor.
