@@ -1,7 +1,7 @@
-* reset.sp: injection and settling of the reset switch
+* reset.sp: one-shot width, overload period and reset switch injection
 * ==============================================================================
 * reset.sp
-* Reset switch injection and settling at the hold points
+* One-shot timing and reset switch injection at the hold points
 * ==============================================================================
 
 .include benches/tally_bench.inc
@@ -14,8 +14,9 @@ XCvrst2 vrst_pin 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCvbdi  vbdi 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * 13 x 13 um of MIM plus the blocks' own load make about 400 fF on INT.
+.param iint=100n
 XCint int 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-Iph   int 0 100n
+Iph   int 0 {iint}
 Xdet  int vbdi trig vdd 0 tally_detect
 Xrst  trig int vrst_pin vbdi pulse vdd 0 tally_reset
 Cpulse pulse 0 50f
@@ -26,8 +27,10 @@ Cpulse pulse 0 50f
 set num_threads=1
 save v(int) v(pulse) v(vrst_pin)
 
+* ------------------------------------------------------------------------------
+* Points
+* ------------------------------------------------------------------------------
 * Nominal point first, then the four hold points
-* The temperature is set after the reset, because a reset restores the deck's own.
 let temps = vector(5)
 let vdds  = vector(5)
 let temps[0] = 27
@@ -41,20 +44,40 @@ let vdds[3]  = 1.75
 let temps[4] = 70
 let vdds[4]  = 1.85
 
+let width_max = 0
+let width_min = 1e3
+let period_min = 1e3
+
 foreach point 0 1 2 3 4
   let temperature = temps[$point]
   let supply = vdds[$point]
+
+  * --------------------------------------------------------------------------
+  * Normal run at 100 nA
+  * --------------------------------------------------------------------------
+  * The temperature is set after the reset, because a reset restores the deck's own.
   alterparam vdd=$&supply
+  alterparam iint=100n
   reset
   option temp=$&temperature
   tran 0.02n 2.2u 0 0.1n
 
   * Second reset pulse of the run
+  * A failed measure keeps its old value, so each starts from an impossible one.
+  let ton = -1
+  let toff = -1
+  let vend = -1
+  let vone = -1
+  let vtwo = -1
   meas tran ton when v(pulse)=0.9 rise=2
   meas tran toff when v(pulse)=0.9 fall=2
   meas tran vend find v(int) at={toff - 1n}
   meas tran vone find v(int) at={toff + 2n}
   meas tran vtwo find v(int) at={toff + 4n}
+  if (ton lt 0) or (toff le ton) or (vend lt 0) or (vone lt 0) or (vtwo lt 0)
+    echo "error: second reset pulse at point $point was not measured"
+    quit 1
+  end
 
   * The step is read on the ramp line drawn back to the falling edge.
   let width_ns = 1e9*(toff - ton)
@@ -63,6 +86,78 @@ foreach point 0 1 2 3 4
   echo "width_ns_$point = $&width_ns"
   echo "settle_mv_$point = $&settle_mv"
   echo "v_inj_mv_$point = $&inj_mv"
+  if width_ns gt width_max
+    let width_max = width_ns
+  end
+  if width_ns lt width_min
+    let width_min = width_ns
+  end
+
+  * --------------------------------------------------------------------------
+  * Overload, trig held asserted by 200 uA
+  * --------------------------------------------------------------------------
+  * INT rests on the junction clamp near -0.7 V between pulses, so trig stays
+  * asserted and the period is set by the one-shot alone.
+  alterparam iint=200u
+  reset
+  option temp=$&temperature
+  tran 0.02n 300n 0 0.1n
+
+  * Rising edges counted on the samples, so every edge measured below exists
+  let high = v(pulse) gt 0.9
+  let samples = length(high)
+  let steps = high[1,samples-1]-high[0,samples-2]
+  let edges = floor(mean(steps gt 0.5)*(samples-1) + 0.5)
+  if edges lt 6
+    echo "error: only $&edges pulses in overload at point $point"
+    quit 1
+  end
+
+  let period = 1e3
+  let tprevious = -1
+  let edge = 1
+  while edge le edges
+    let trise = -1
+    let tfall = -1
+    meas tran trise when v(pulse)=0.9 rise=$&edge
+    if trise le tprevious
+      echo "error: overload edge $&edge at point $point was not measured"
+      quit 1
+    end
+    let spacing = 1e9*(trise - tprevious)
+    if (edge gt 1) and (spacing lt period)
+      let period = spacing
+    end
+
+    * The last pulse may be cut off by the end of the run.
+    if edge lt edges
+      meas tran tfall when v(pulse)=0.9 fall=$&edge
+      if tfall le trise
+        echo "error: overload pulse $&edge at point $point was not measured"
+        quit 1
+      end
+      let width_ns = 1e9*(tfall - trise)
+      if width_ns gt width_max
+        let width_max = width_ns
+      end
+      if width_ns lt width_min
+        let width_min = width_ns
+      end
+    end
+    let tprevious = trise
+    let edge = edge + 1
+  end
+  echo "min_period_ns_$point = $&period"
+  if period lt period_min
+    let period_min = period
+  end
 end
+
+* ------------------------------------------------------------------------------
+* Summary over the points
+* ------------------------------------------------------------------------------
+echo "width_max_ns = $&width_max"
+echo "width_min_ns = $&width_min"
+echo "min_period_ns = $&period_min"
 .endc
 .end

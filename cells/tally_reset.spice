@@ -10,6 +10,7 @@
 * ------------------------------------------------------------------------------
 * The set input does not look at q, so it lasts until trig is released and the
 * latch always settles.
+* Series PMOS at four times the minimum NMOS, for the stack and the hole mobility
 XMsp1 sp1  trig vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMsp2 set  hold sp1  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
@@ -22,6 +23,7 @@ XMsn2 set  hold vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Set-reset latch
 * ------------------------------------------------------------------------------
+* NOR gates sized as the set gate
 * q = nor(width, qb)
 XMqp1 qp1  width vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -45,6 +47,7 @@ XMbn2 qb   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Pulse width, rising edge of the switch gate delayed by a starved pull-down
 * ------------------------------------------------------------------------------
+* Switch and recharge, 0.84 um restores wr well within the hold-off
 XMwp1 wr   gate vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMwn1 wr   gate ws   vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
@@ -55,10 +58,15 @@ XMws  ws   vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Gate capacitance, so the slow corner's thicker oxide offsets part of its weaker pull-down.
-XMcw  vss  wr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.4 nf=1
-+ ad=0.99 as=0.99 pd=7.38 ps=7.38
+* W = 3.1 um centres the 1.73:1 spread of the width in the 3 ns to 6 ns of the pin
+* (3.2 ns at fast, 0 C, 1.85 V and 5.6 ns at slow, 70 C, 1.75 V).
+XMcw  vss  wr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
++ ad=0.9 as=0.9 pd=6.78 ps=6.78
 
 * Three stages keep the reset asserted until qb has latched the cleared state.
+* Minimum NMOS and twice as wide a PMOS put the first trip near VDD/2, which
+* gave the smallest spread of the width (a PMOS-heavy or NMOS-heavy first stage
+* widened it).
 XMwp2 wb1  wr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMwn2 wb1  wr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
@@ -73,21 +81,40 @@ XMwn4 width wb2 vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Hold-off, from the end of the pulse, pull-up starved from VBDI
+* Hold-off, from the end of the pulse, starved like the width element
 * ------------------------------------------------------------------------------
-* At least 6 ns after the pulse at fast, so a re-fire in overload comes 10 ns
-* or more after the previous rising edge
-XMhs  hs   vbdi vdd  vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMhp1 hr   width hs  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMhn1 hr   width vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCh   hr   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* hr is held at VDD while PULSE is high and falls through two units of the
+* width pull-down onto two units of its capacitor, so the hold-off is about
+* four discharges of wr and tracks the width over the corners. The re-fire
+* period in overload is then 14 ns to 26 ns. VBDI is no longer used here.
 
-XMhp2 hold hr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+* Precharge, W = 1.68 um fills the 80 fF of hr well within the shortest pulse
+XMhp1 hr   pn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+* Switch, as XMwn1
+XMhn1 hr   pn   hs1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMhn2 hold hr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+
+* Two units of XMws in series, half its current
+XMhs1 hs1  vdd  hs2  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhs2 hs2  vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Two units of XMcw, twice its capacitance
+XMch1 vss  hr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
++ ad=0.9 as=0.9 pd=6.78 ps=6.78
+XMch2 vss  hr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
++ ad=0.9 as=0.9 pd=6.78 ps=6.78
+
+* Two minimum inverters, as the width chain, so hold follows hr
+XMhp2 hb   hr   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMhn2 hb   hr   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhp3 hold hb   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMhn3 hold hb   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -108,6 +135,7 @@ XMsn2s nx   q    vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 XMsn3s nx   gn   vdd  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Gate drive, 3/1.5 um switches the 9 um switch gate within about 0.1 ns
 XMgp2 gate gn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMgn2 gate gn   vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1
@@ -131,6 +159,7 @@ XMdm  int  gated int vss sky130_fd_pr__nfet_01v8 l=0.5 w=4.5 nf=1
 * ------------------------------------------------------------------------------
 * PULSE driver
 * ------------------------------------------------------------------------------
+* Two stages tapering by 4 into the 50 fF pin load
 XMop1 pn   gate vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMon1 pn   gate vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
