@@ -5,7 +5,6 @@
 * ==============================================================================
 
 .include cells/tally_core.spice
-.include cells/tally_afe.spice
 .include benches/tally_bench.inc
 .include benches/counter_cosim.inc
 .include benches/trim_code.inc
@@ -33,7 +32,8 @@ Rtin  tin 0 10G
 Vtest test_src 0 PWL(0 {vdd} 307.17578u {vdd} 307.17678u 0)
 Rtest test_src test 1k
 
-Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_afe
+Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
+Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
 Cpulse pulse 0 50f
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ Xcounter clk rst_n pulse k0 k1 k2 k3 count0 count1 count2 count3 count4 count5
 + count6 count7 count8 count9 count10 count11 count12 count13 count14 count15
 + frame ovf vdd 0 tally_counter_rtl
 
-.ic v(xafe.xcore.int)=0.74 v(xafe.xcore.xreset.q)=0
+.ic v(xcore.int)=0.74 v(xcore.xreset.q)=0
 
 .control
 set num_threads=1

@@ -5,7 +5,6 @@
 * ==============================================================================
 
 .include cells/tally_core.spice
-.include cells/tally_afe.spice
 .include benches/tally_bench.inc
 
 * The offset is a few pA, so the solver's own shunt on every node must be far
@@ -21,15 +20,16 @@ Iknown pd 0 0
 Cpd    pd 0 20p
 Rtin   tin 0 1k
 Rtest  test 0 1k
-Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_afe
+Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
+Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
 Cpulse pulse 0 60f
 
 * INT held across its swing, from just above the trip to VRST
 Vhold hold 0 0.75
-Rhold hold xafe.xcore.int 1
+Rhold hold xcore.int 1
 
 * The one-shot rests with its latch cleared.
-.nodeset v(xafe.xcore.xreset.q)=0
+.nodeset v(xcore.xreset.q)=0
 
 .control
 set num_threads=1

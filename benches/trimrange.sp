@@ -5,7 +5,6 @@
 * ==============================================================================
 
 .include cells/tally_core.spice
-.include cells/tally_afe.spice
 .include benches/tally_bench.inc
 .option method=gear trtol=1
 
@@ -17,7 +16,8 @@ Xtrim0 t00 t01 t02 t03 t04 0 tally_trim code=0
 Xpd0   pd0 0 tally_photodiode iph=100n
 Rtin0  tin0 0 1k
 Rtest0 test0 0 1k
-Xafe0  pd0 tin0 test0 vbdi vrst t00 t01 t02 t03 t04 pulse0 vdd 0 tally_afe
+Xmux0  pd0 tin0 test0 vbdi vrst in0 vdd 0 tally_mux
+Xcore0 in0 vbdi vrst t00 t01 t02 t03 t04 pulse0 vdd 0 tally_core
 Cp0    pulse0 0 60f
 
 * Code 31
@@ -25,10 +25,11 @@ Xtrim1 t10 t11 t12 t13 t14 0 tally_trim code=31
 Xpd1   pd1 0 tally_photodiode iph=100n
 Rtin1  tin1 0 1k
 Rtest1 test1 0 1k
-Xafe1  pd1 tin1 test1 vbdi vrst t10 t11 t12 t13 t14 pulse1 vdd 0 tally_afe
+Xmux1  pd1 tin1 test1 vbdi vrst in1 vdd 0 tally_mux
+Xcore1 in1 vbdi vrst t10 t11 t12 t13 t14 pulse1 vdd 0 tally_core
 Cp1    pulse1 0 60f
 
-.ic v(xafe0.xcore.int)=0.74 v(xafe1.xcore.int)=0.74 v(xafe0.xcore.xreset.q)=0 v(xafe1.xcore.xreset.q)=0
+.ic v(xcore0.int)=0.74 v(xcore1.int)=0.74 v(xcore0.xreset.q)=0 v(xcore1.xreset.q)=0
 
 .control
 set num_threads=1

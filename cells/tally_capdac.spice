@@ -9,8 +9,9 @@
 * Base capacitor
 * ------------------------------------------------------------------------------
 
-* 6.65 x 6.65 um leaves over 5% of trim spare at both ends, with the blocks on INT.
-XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+* 7.9 x 5.6 um holds the capacitance of the 6.65 um square, edge term included,
+* and fits the hole in the middle of the drawn array.
+XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=5.6
 
 * ------------------------------------------------------------------------------
 * Complement of each trim bit

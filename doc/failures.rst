@@ -273,26 +273,60 @@ supply and temperature.
 The overload period is longest at slow, 70 C, 1.75 V, at 24.6 ns.
 
 1.13 Wiring on INT in the drawn core (open)
--------------------------------------------
+--------------------------------------------
 
-The drawn core passes DRC and LVS, but its extracted charge per count at
-100 nA and code 16 is 116.9 fC at typical against 81.2 fC on the schematic
-(core bench), and 103.7 fC to 142.2 fC over the three corners. Through the
-multiplexer the trim range at typical moved from 57 fC to 104 fC on the
-schematic to 101.7 fC to 132 fC (trimrange, two samples), so 80 fC is out of
-reach. The trim array routes each group's gate, sink and tie nodes in met2
-channels under every array row and down met1 spines to the shared switches,
-which makes the array 33 um wide and 98 um tall. A group's tie node sits on
-INT while the group is off, and each tie node carries 11 fF (group 0) to
-42 fF (group 4), mostly to VSS along its length. INT itself carries 66 fF, so
-about 180 fF is added at code 16 against the 36 fF that section 5.1 of the
+The first drawn core passed DRC and LVS, but its extracted charge per count at
+100 nA and code 16 was 116.9 fC at typical against 81.2 fC on the schematic,
+and 103.7 fC to 142.2 fC over the three corners. Its trim units sat on a sparse
+8 x 8 grid with met2 channels under every row and met1 spines down the side, so
+each group's tie node, which sits on INT while the group is off, carried 11 fF
+to 42 fF, and INT itself 66 fF against the 36 fF that section 5.1 of the
 architecture allows for junctions and wiring.
 
-Spacing the tie spines and tracks from their neighbours and moving the tie
-switches beside the spines brought the tie loads at code 0 from 229 fF to
-117 fF. The array still has to be made compact, with the tie nodes kept short,
-or each unit's tie switch has to go straight to the INT plate above it, which
-puts one small junction per unit on INT in place of the shared tie node.
+The core was redrawn compactly (112 x 64 um against 179 x 122 um). Each unit is
+a 3.42 x 3.70 um tile with its MIM on top, a narrow met4 strap over the capm and
+its two plate switches in a shared diffusion underneath. Each tile row holds at
+most two groups, one to a band, with the gate lines on poly and the sink and tie
+nodes on met1. Groups 1 to 4 are point-symmetric about the base in the middle,
+a ring of dummies surrounds the array, and the tie nodes drop to the shared
+switches through the middle under the base. The devices on INT sit in the first
+logic row, straight under the array, and the one-shot in a second row. The base
+was reshaped to 7.9 x 5.6 um to fit the hole, which keeps its capacitance (81.2
+fC at code 16 on the schematic, typical).
+
+The table gives the figures of the redrawn core. The wiring loads are the
+extracted coupling from INT, and at code 0 from the tie nodes and plates as
+well, to every other net.
+
+============================  ==========  ============
+Figure                        First cut   Redrawn
+============================  ==========  ============
+Wiring on INT at code 0       about 180   90 fF
+Wiring on INT at code 31      66 fF       48 fF
+Tie node, group 0 to 4        11 to 42    11 to 22 fF
+q16, typical                  116.9 fC    106.2 fC
+q16, slow                     142.2 fC    130.9 fC
+q16, fast                     103.7 fC    94.6 fC
+============================  ==========  ============
+
+The q16 figures come from `signoff sim signoff/tally_core.toml core --corner
+typical,slow,fast -j 3`. The trim range on the extracted core (trimrange bench,
+10 samples, seed 1, through a copy of the channel configuration that lists the
+drawn core) gives a low spare of -16.1% to 0.1% and a high spare of 40.5% to
+66.6% at typical, and -5.5% to 6.6% and 21.9% to 41.8% at fast. At slow the
+code 0 charge is 93.8 fC to 116.6 fC, and 6 of 10 samples at code 31 do not
+reach their eighth pulse within the 12 us window. The low end needs the code 0
+charge cut by about 41 fC at slow while the high end allows only about 13 fC at
+fast, so no base size keeps 5% at both ends, and the base was left at the
+schematic value.
+
+Two parts remain. The wiring that loads INT only at low codes (tie nodes and
+plates, about 42 fF) narrows the range, because the schematic had under 6% of
+spare at each end. The tie nodes of groups 3 and 4 span the full height of the
+array, and moving their shared switches into the hole under the base would
+shorten them by about half. Magic also gives the reset dummy, whose source and
+drain are both INT, a source junction of 12.4 um^2 and 94.8 um, which is about
+the whole diffusion of the INT node and is counted again on the other devices.
 
 1.14 First frame after TEST
 ---------------------------

@@ -3,6 +3,7 @@
 # Drawn integrator, trim array, detector and reset
 # ==============================================================================
 
+import math
 import os
 import re
 import sys
@@ -173,7 +174,7 @@ def mos_plan(x0, length, fingers, gate_left=False):
     return columns, gate_x, pitch, right
 
 
-def mos(x0, y_edge, up, length, width, nets, gate, gate_left=False, local=()):
+def mos(x0, y_edge, up, length, width, nets, gate, gate_left=False, local=(), short=False):
     """Draws a transistor beside a channel edge at y_edge, growing away from it.
 
     up is True when the channel lies below. Returns the pins that reach the
@@ -218,6 +219,10 @@ def mos(x0, y_edge, up, length, width, nets, gate, gate_left=False, local=()):
     cut_span = (cuts - 1) * 0.36 + 0.17
     cut_start = start + (span - cut_span) / 2
     locals_ = []
+    # Short met1 keeps the source and drain stubs of the devices on INT from
+    # coupling along the whole finger; li carries the current there.
+    if short:
+        cuts, cut_span, cut_start = 1, 0.17, start
     for net, x in zip(nets, columns):
         for k in range(count):
             box("licon", x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
@@ -295,339 +300,432 @@ def block(cell):
 di = block("tally_di")
 capdac = block("tally_capdac")
 detect = block("tally_detect")
+reset = block("tally_reset")
 decaps = [device for device in core_devices if device["model"].endswith("cap_mim_m3_1")]
-by_name = {device["name"].lower(): device for device in capdac + detect + di}
+trim = {device["name"].lower(): device for device in capdac}
+named = {cell: {device["name"].lower(): device for device in devices}
+         for cell, devices in (("detect", detect), ("reset", reset))}
 
 # ==============================================================================
 # Trim array
 # ==============================================================================
-# Slots of 4.1 um: a 1.92 um unit leaves 1.48 um to the next bottom plate and
-# its via2 tab, and the base capacitor fits two slots with the same spacing.
-SLOT_X = 4.1
-ZONE = 2.8          # device zone of an array row, above its channel
-CAP_X1, CAP_X2 = 0.2, 2.12
-TAB_X = 2.37
-PLATE_U = 1.45
+# Tiles of 3.42 x 3.70 um hold a unit MIM with its two plate switches under it.
+# The pitch is set by the MIM rules: 1.34 um from a capm to any other plate,
+# with the plate's via2 tab on its upper edge.
+CAP = trim["xcunit0_0"]["params"]["w"]
+TX, TY = 3.42, 3.70
+CX, CY = (TX - CAP) / 2, 0.75
+XD = TX / 2                 # switch column, plate riser and tab
+BANDS = (0.85, 2.14)        # switch bands of a tile row, one group each
+TAB_Y = CY + CAP + 0.25
+STRAP = 0.3                 # half width of the INT straps on met4
+EXIT_Y = -0.6               # trunks change from met2 to met1 here
 
-# Inner 6 x 6 slots, rows from the bottom; the base takes the middle 2 x 2. Each
-# group is point-symmetric about the centre, and the dummy mirrors group 0.
+# Inner rows, top first; B is the base. Groups 1 to 4 are point-symmetric about
+# the centre, group 0 is mirrored by a dummy, and no row holds more than two
+# groups, one to a band.
 PLAN = [
-    "444444",
-    "433334",
-    "21BB02",
-    "2DBB12",
-    "433334",
-    "444444",
+    "44444444",
+    "D332233D",
+    "1DBBBBD0",
+    "DDBBBBD1",
+    "D332233D",
+    "44444444",
 ]
+ROWS, COLUMNS = len(PLAN) + 2, len(PLAN[0]) + 2
+CENTRE = COLUMNS * TX / 2
+
+
+def mark(row, column):
+    if row in (0, ROWS - 1) or column in (0, COLUMNS - 1):
+        return "D"
+    return PLAN[ROWS - 2 - row][column - 1]
+
+
 units = {}
 for group in range(5):
-    names = sorted((device["name"].lower() for device in capdac
-                    if re.match(r"xcunit%d_\d+$" % group, device["name"].lower())),
-                   key=lambda name: int(name.split("_")[1]))
-    units[group] = names
-slots = {}
-for row in range(8):
-    for column in range(8):
-        mark = "D" if row in (0, 7) or column in (0, 7) else PLAN[row - 1][column - 1]
-        slots[row, column] = mark
+    units[group] = sorted((name for name in trim if re.match(r"xcunit%d_\d+$" % group, name)),
+                          key=lambda name: int(name.split("_")[1]))
 taken = {group: 0 for group in range(5)}
 assigned = {}
-for row in range(1, 7):
-    for column in range(1, 7):
-        mark = slots[row, column]
-        if mark.isdigit():
-            group = int(mark)
+for row in range(ROWS):
+    for column in range(COLUMNS):
+        if mark(row, column).isdigit():
+            group = int(mark(row, column))
             assigned[row, column] = units[group][taken[group]]
             taken[group] += 1
 for group in range(5):
     if taken[group] != len(units[group]) or len(units[group]) != 2 ** group:
         sys.exit("group %d has %d units, the plan %d" % (group, len(units[group]), taken[group]))
 
+bands = {}
+for row in range(ROWS):
+    groups = []
+    for column in range(COLUMNS):
+        if mark(row, column).isdigit() and int(mark(row, column)) not in groups:
+            groups.append(int(mark(row, column)))
+    if len(groups) > len(BANDS):
+        sys.exit("row %d holds %d groups" % (row, len(groups)))
+    for band, group in enumerate(groups):
+        bands[row, group] = band
 
-def unit_nets(name):
-    group, number = name[len("xcunit"):].split("_")
-    sink = by_name["xmsink%s_%s" % (group, number)]
-    tie = by_name["xmtie%s_%s" % (group, number)]
-    return sink, tie
-
-
-# Spines: one vertical met1 line for each net that leaves the array
-# A group's tie node sits on INT while the group is off, so everything it couples
-# to at DC loads INT. The tie spines and tracks are therefore kept apart.
-ties = ["capdac/tie%d" % group for group in range(5)]
-spine_x = {net: -0.8 - 1.6 * k for k, net in enumerate(ties)}
-spine_nets = []
+# Nets of each group, from its first unit
+nets = {}
 for group in range(5):
-    for name in ("capdac/sink%d", "trim%d", "capdac/trim%d_n"):
-        spine_nets.append(name % group)
-spine_nets.append("vss")
-for k, net in enumerate(spine_nets):
-    spine_x[net] = spine_x[ties[-1]] - 1.6 - k * PITCH
-spine_nets += ties
+    sink = trim["xmsink%d_0" % group]["nodes"]
+    tie = trim["xmtie%d_0" % group]["nodes"]
+    nets[group] = {"sink": sink[2], "trim": sink[1], "tie": tie[2], "trim_n": tie[1]}
 
-# Pins of each row's channel
-channels = []
-for row in range(8):
-    channel = Channel()
-    channel.add("vss", 1.2, "top")
-    for column in range(8):
-        xs = column * SLOT_X
-        mark = slots[row, column]
-        if mark == "D":
-            channel.add("vss", xs + TAB_X, "top")
-        elif mark.isdigit():
-            sink, tie = unit_nets(assigned[row, column])
-            sink_cols, sink_gate, _, sink_right = mos_plan(xs + 0.23, sink["params"]["l"], 1, True)
-            tie_cols, tie_gate, _, _ = mos_plan(sink_cols[-1] + 0.6, tie["params"]["l"], 1)
-            channel.add(sink["nodes"][1], sink_gate, "top")
-            channel.add(sink["nodes"][2], sink_cols[0], "top")
-            channel.add(tie["nodes"][2], tie_cols[1], "top")
-            channel.add(tie["nodes"][1], tie_gate, "top")
-    if row == 3:
-        channel.add("vss", 3 * SLOT_X + 1.02, "top")
-    channels.append(channel)
-for channel in channels:
-    channel.first = channel.guarded = ties
-    for net in spine_nets:
-        if any(pin[0] == net for pin in channel.pins):
-            channel.add(net, spine_x[net], "through")
-tracks = max(channel.assign() for channel in channels)
-guards = max(channel.guards for channel in channels)
-for channel in channels:
-    channel.count = tracks
-for channel in channels:
-    channel.guards = guards
-ROW = channels[0].height() + ZONE
+# Trunks: sink and gate nets leave on the left, the tie nodes in the middle
+# under the base, so that every tie node stays short.
+left = [nets[group]["sink"] for group in range(5)]
+for group in range(5):
+    left += [nets[group]["trim"], nets[group]["trim_n"]]
+left.append("vss")
+trunk_x = {net: -0.6 - k * 0.5 for k, net in enumerate(left)}
+for group in range(5):
+    trunk_x[nets[group]["tie"]] = CENTRE + (group - 2) * 0.56
+trunk_y = {}
 
 
-def row_edge(row):
-    return row * ROW + channels[0].height()
+def contact(x, y):
+    square("licon", x, y, 0.085)
+    rect("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    square("mcon", x, y, 0.085)
 
 
-# Draw the rows
-spine_top = {}
-for row in range(8):
-    channel = channels[row]
-    edge = row_edge(row)
-    channel.draw(edge)
-    for net in spine_nets:
-        if net in channel.tracks:
-            spine_top.setdefault(net, channel.track_y(net) + 0.16)
-            spine_top[net] = max(spine_top[net], channel.track_y(net) + 0.16)
-    rect("met1", 1.2 - 0.13, edge, 1.2 + 0.13, edge + 2.2)
-    tap_rail("p", 0.0, 8 * SLOT_X - 0.3, edge + 1.95)
-    implant("nsdm", 0.0, 8 * SLOT_X - 0.3, edge + 0.68, edge + 1.10)
-    for column in range(8):
-        xs = column * SLOT_X
-        mark = slots[row, column]
-        if mark == "B":
-            continue
-        mim(xs + CAP_X1, edge + PLATE_U - 0.96, xs + CAP_X2, edge + PLATE_U + 0.96)
-        if mark == "D":
-            # Dummy: both plates on VSS, through the tab
-            rect("met3", xs + 2.0, edge + 1.035, xs + 2.56, edge + 1.94)
-            square("via2", xs + TAB_X, edge + 1.2, 0.1)
-            square("via3", xs + TAB_X, edge + 1.75, 0.1)
-            rect("met4", xs + CAP_X1, edge + PLATE_U - 0.96, xs + 2.56, edge + PLATE_U + 0.96)
-            via_stack_m1_m2(xs + TAB_X, edge + 1.2)
-            rect("met2", xs + TAB_X - 0.185, edge + 1.2 - 0.16, xs + TAB_X + 0.185, edge + 1.2 + 0.16)
-            rect("met1", xs + TAB_X - 0.13, edge, xs + TAB_X + 0.13, edge + 1.36)
-            continue
-        sink, tie = unit_nets(assigned[row, column])
-        sink_cols, _, _, _ = mos_plan(xs + 0.23, sink["params"]["l"], 1, True)
-        _, plates, _ = mos(xs + 0.23, edge, True, sink["params"]["l"], sink["params"]["w"],
-                           [sink["nodes"][2], sink["nodes"][0]], sink["nodes"][1],
-                           gate_left=True, local=(sink["nodes"][0],))
-        _, more, _ = mos(sink_cols[-1] + 0.6, edge, True, tie["params"]["l"], tie["params"]["w"],
-                         [tie["nodes"][0], tie["nodes"][2]], tie["nodes"][1],
-                         local=(tie["nodes"][0],))
-        # Bottom plate: both drains up to a met2 bar, via2 on the tab
-        for _, x, y in plates + more:
-            rect("met1", x - 0.13, y - 0.1, x + 0.13, edge + PLATE_U + 0.16)
-            via_stack_m1_m2(x, edge + PLATE_U)
-        rect("met2", plates[0][1] - 0.16, edge + PLATE_U - 0.14, xs + TAB_X + 0.185, edge + PLATE_U + 0.14)
-        square("via2", xs + TAB_X, edge + PLATE_U, 0.1)
-        rect("met3", xs + 2.0, edge + PLATE_U - 0.165, xs + 2.535, edge + PLATE_U + 0.165)
+def trunk_via(net, y):
+    x = trunk_x[net]
+    square("via1", x, y, 0.075)
+    low, high = trunk_y.get(net, (y, y))
+    trunk_y[net] = (min(low, y), max(high, y))
 
-# Base capacitor on the middle 2 x 2 slots, bottom plate to VSS by a tab down
-base = by_name["xcbase"]
+
+def unit_tile(x0, y0, band):
+    """Plate switches (sink, trim gate, plate, trim_n gate, tie) and the MIM."""
+    x, base = x0 + XD, y0 + BANDS[band]
+    rect("diff", x - 0.21, base - 0.145, x + 0.21, base + 1.005)
+    for step in (0.0, 0.43, 0.86):
+        contact(x, base + step)
+    rect("met1", x - 0.16, base + 0.285, x + 0.16, base + 0.575)
+    square("via1", x, base + 0.43, 0.075)
+    rect("met2", x - 0.13, base + 0.27, x + 0.13, y0 + TAB_Y)
+    rect("met2", x - 0.145, y0 + TAB_Y - 0.185, x + 0.145, y0 + TAB_Y + 0.185)
+    square("via2", x, y0 + TAB_Y, 0.1)
+
+    rect("capm", x0 + CX, y0 + CY, x0 + CX + CAP, y0 + CY + CAP)
+    rect("met3", x0 + CX - 0.14, y0 + CY - 0.14, x0 + CX + CAP + 0.14, y0 + CY + CAP + 0.14)
+    rect("met3", x - 0.165, y0 + CY + CAP, x + 0.165, y0 + TAB_Y + 0.165)
+    middle = y0 + CY + CAP / 2
+    for k in range(4):
+        square("via3", x + (k - 1.5) * 0.4, middle, 0.1)
+    rect("met4", x0, middle - STRAP, x0 + TX, middle + STRAP)
+
+
+def dummy_tile(x0, y0):
+    """Both plates on VSS: via2 down to the tap rail, via3 up from the tab."""
+    x = x0 + XD
+    mim(x0 + CX, y0 + CY, x0 + CX + CAP, y0 + CY + CAP)
+    rect("met3", x - 0.185, y0 + CY + CAP, x + 0.75, y0 + CY + CAP + 0.43)
+    square("via2", x, y0 + TAB_Y, 0.1)
+    square("via3", x + 0.45, y0 + CY + CAP + 0.24, 0.1)
+    rect("met4", x + 0.285, y0 + CY + CAP - 0.1, x + 0.615, y0 + CY + CAP + 0.405)
+    rect("met2", x - 0.145, y0 + 0.045, x + 0.145, y0 + TAB_Y + 0.185)
+    square("via1", x, y0 + 0.205, 0.075)
+
+
+right_edge = COLUMNS * TX
+for row in range(ROWS):
+    y0 = row * TY
+    tap_rail("p", trunk_x["vss"] - 0.3, right_edge - 0.3, y0)
+    trunk_via("vss", y0 + 0.205)
+    for column in range(COLUMNS):
+        if mark(row, column) == "D":
+            dummy_tile(column * TX, y0)
+        elif mark(row, column).isdigit():
+            unit_tile(column * TX, y0, bands[row, int(mark(row, column))])
+
+    # Tracks and gate lines of each band
+    present = [group for group in range(5) if (row, group) in bands]
+    if not present:
+        continue
+    columns = [column for column in range(COLUMNS) if mark(row, column).isdigit()]
+    implant("nsdm", columns[0] * TX + XD - 0.21, columns[-1] * TX + XD + 0.21,
+            y0 + BANDS[0] - 0.145, y0 + BANDS[-1] + 1.005)
+    gates = []
+    for group in present:
+        base = y0 + BANDS[bands[row, group]]
+        xs = [column * TX + XD for column in range(COLUMNS) if mark(row, column) == str(group)]
+        sink, tie = nets[group]["sink"], nets[group]["tie"]
+        rect("met1", trunk_x[sink] - 0.16, base - 0.145, max(xs) + 0.16, base + 0.145)
+        trunk_via(sink, base)
+        rect("met1", min(xs + [trunk_x[tie]]) - 0.16, base + 0.715,
+             max(xs + [trunk_x[tie]]) + 0.16, base + 1.005)
+        trunk_via(tie, base + 0.86)
+        for net, step in ((nets[group]["trim"], 0.215), (nets[group]["trim_n"], 0.645)):
+            x, y = trunk_x[net], base + step
+            rect("poly", x - 0.165, y - 0.075, max(xs) + 0.34, y + 0.075)
+            rect("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+            contact(x, y)
+            rect("met1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+            trunk_via(net, y)
+            gates.append((x, y))
+    rect("npc", min(x for x, _ in gates) - 0.3, min(y for _, y in gates) - 0.2,
+         max(x for x, _ in gates) + 0.3, max(y for _, y in gates) + 0.2)
+
+# Base capacitor in the hole, between the tab of the row below and the row above
+base = trim["xcbase"]
 base_w, base_l = base["params"]["w"], base["params"]["l"]
-BASE_X = 3 * SLOT_X + 0.02
-base_mid = (row_edge(3) + row_edge(4)) / 2 + PLATE_U
-mim(BASE_X, base_mid - base_l / 2, BASE_X + base_w, base_mid + base_l / 2)
-tab_x = 3 * SLOT_X + 1.02
-rect("met3", tab_x - 0.165, row_edge(3) + 1.035, tab_x + 0.165, base_mid - base_l / 2)
-square("via2", tab_x, row_edge(3) + 1.2, 0.1)
-via_stack_m1_m2(tab_x, row_edge(3) + 1.2)
-rect("met2", tab_x - 0.185, row_edge(3) + 1.04, tab_x + 0.185, row_edge(3) + 1.36)
-rect("met1", tab_x - 0.13, row_edge(3), tab_x + 0.13, row_edge(3) + 1.36)
+hole = [(row, column) for row in range(ROWS) for column in range(COLUMNS) if mark(row, column) == "B"]
+hole_low, hole_high = min(row for row, _ in hole), max(row for row, _ in hole)
+y_low = (hole_low - 1) * TY + CY + CAP + 0.43 + 1.34
+y_high = (hole_high + 1) * TY + CY - 1.48
+if base_l > y_high - y_low or base_w > (max(c for _, c in hole) - min(c for _, c in hole)) * TX:
+    sys.exit("base %.2f x %.2f um does not fit the hole" % (base_w, base_l))
+base_x1 = nm(CENTRE - base_w / 2) / 1000.0
+base_y1 = nm((y_low + y_high) / 2 - base_l / 2) / 1000.0
+mim(base_x1, base_y1, base_x1 + base_w, base_y1 + base_l)
 
-# The base's met4 reaches the bridges of both rows beside it
-rect("met4", BASE_X, row_edge(3) + PLATE_U - 0.4, BASE_X + base_w, row_edge(4) + PLATE_U + 0.4)
+# Bottom plate to the tap rail of a row under the base
+rail = [row * TY + 0.205 for row in range(hole_low, hole_high + 1)
+        if base_y1 + 0.4 < row * TY + 0.205 < base_y1 + base_l - 0.4][0]
+rect("met3", base_x1 - 0.435, rail - 0.185, base_x1, rail + 0.185)
+square("via2", base_x1 - 0.25, rail, 0.1)
+rect("met2", base_x1 - 0.395, rail - 0.185, base_x1 - 0.105, rail + 0.185)
+square("via1", base_x1 - 0.25, rail, 0.075)
 
-# Top plates: met4 bridges between INT slots, rows joined in columns 1 and 6
-for row in range(1, 7):
-    centre = row_edge(row) + PLATE_U
-    for column in range(1, 6):
-        left, right = slots[row, column], slots[row, column + 1]
-        if left == "D" or right == "D" or (left == "B" and right == "B"):
-            continue
-        x1 = BASE_X + base_w if left == "B" else column * SLOT_X + CAP_X2
-        x2 = BASE_X if right == "B" else (column + 1) * SLOT_X + CAP_X1
-        rect("met4", x1 - 0.1, centre - 0.4, x2 + 0.1, centre + 0.4)
-for column in (1, 6):
-    x = column * SLOT_X + (CAP_X1 + CAP_X2) / 2
-    for row in range(1, 6):
-        rect("met4", x - 0.4, row_edge(row) + PLATE_U + 0.9, x + 0.4, row_edge(row + 1) + PLATE_U - 0.9)
+# INT: the unit straps, a spine down the middle, and two side spines for the
+# rows that the hole splits
+strap_y = [row * TY + CY + CAP / 2 for row in range(ROWS)]
+for x in (2 * TX, (COLUMNS - 2) * TX):
+    rect("met4", x - STRAP, strap_y[2] - STRAP, x + STRAP, strap_y[ROWS - 3] + STRAP)
 
-# INT leaves between the last two columns, past the bottom row of dummies
-INT_X = 6 * SLOT_X + 3.3
-rect("met4", 6 * SLOT_X + CAP_X2 - 0.1, row_edge(1) + PLATE_U - 0.4, INT_X + 0.4, row_edge(1) + PLATE_U + 0.4)
+# Trunks on met2 down to the exit
+for net, (low, high) in trunk_y.items():
+    x = trunk_x[net]
+    rect("met2", x - 0.13, EXIT_Y - 0.16, x + 0.13, high + 0.16)
+    square("via1", x, EXIT_Y, 0.075)
+    rect("met1", x - 0.13, EXIT_Y - 0.16, x + 0.13, EXIT_Y + 0.16)
+
 
 # ==============================================================================
-# Logic row: NMOS above its channel, PMOS below, MIMs under the PMOS
+# Logic rows: NMOS above the channel, PMOS below
 # ==============================================================================
-def logic_items(reset):
-    """Devices in placement order along x."""
-    # Tie switches first, by the spines, then the rest of INT
-    order = [by_name["xmtie%d%s" % (group, end)] for group in range(5) for end in "ca"]
-    order += di
-    reset_names = {device["name"].lower(): device for device in reset}
-    order += [reset_names["xmsw"], reset_names["xmdm"]]
-    detect_names = {device["name"].lower(): device for device in detect}
-    inputs = ["xmin1", "xmin2", "xmr", "xmin3", "xmin4"]
-    order += [detect_names[name] for name in inputs]
-    for group in range(5):
-        for name in ("xminv%dp", "xminv%dn", "xmsink%db", "xmsink%dc"):
-            order.append(by_name[name % group])
-    order += [device for device in detect if device["name"].lower() not in inputs]
-    order += [device for device in reset
-              if device["name"].lower() not in ("xmsw", "xmdm") and "cap_mim" not in device["model"]]
-    return order
+WMAX = 2.4          # widest finger, wider devices are folded
+
+
+def fingers(device):
+    count = int(device["params"].get("nf", 1))
+    return count * max(1, int(math.ceil(device["params"]["w"] / count / WMAX - 1e-9)))
 
 
 def terminals(device):
     """Column nets (source first) and gate of a transistor."""
     drain, gate, source, _ = device["nodes"]
-    fingers = int(device["params"].get("nf", 1))
-    return [source if k % 2 == 0 else drain for k in range(fingers + 1)], gate
+    return [source if k % 2 == 0 else drain for k in range(fingers(device) + 1)], gate
 
 
-# The reset block is read last, as it is drawn last
-reset = block("tally_reset")
-items = logic_items(reset)
-mims = decaps + [device for device in reset if "cap_mim" in device["model"]]
+class Row:
+    def __init__(self, start, reserved=()):
+        self.channel = Channel()
+        self.placed = []
+        self.mims = []
+        self.reserved = list(reserved)
+        self.segments = [[start, start]]
+        self.used = {"top": [start + 0.2], "bottom": [start + 0.8]}
+        self.channel.add("vss", start + 0.2, "top")
+        self.channel.add("vdd", start + 0.8, "bottom")
+        self.cursor = {"top": start + 1.4, "bottom": start + 1.4}
 
-logic = Channel()
-logic.first = ["int"] + ties
-logic.guarded = ["int"] + ties
-logic.last = ["reset/gate", "pulse"]
-placed = []
-x = 0.5
-for net, kind in (("vss", "top"), ("vdd", "bottom")):
-    logic.add(net, x, kind)
-    x += 0.6
-x += 0.4
-for device in items:
-    nets, gate = terminals(device)
-    columns, gate_x, _, right = mos_plan(x, device["params"]["l"], len(nets) - 1)
-    side = "top" if device["model"].endswith("nfet_01v8") else "bottom"
-    for net, column in zip(nets, columns):
-        logic.add(net, column, side)
-    logic.add(gate, gate_x, side)
-    placed.append((device, x, side))
-    x = right + 0.4
-row_end = x
+    def place(self, device):
+        side = "top" if device["model"].endswith("nfet_01v8") else "bottom"
+        other = "bottom" if side == "top" else "top"
+        nets_, gate = terminals(device)
+        x = self.cursor[side]
+        while True:
+            columns, gate_x, _, right = mos_plan(x, device["params"]["l"], len(nets_) - 1)
+            blocking = [b for a, b in self.reserved if side == "top" and a < right + 0.3 and x - 0.3 < b]
+            if blocking:
+                # A new tap segment past the reserved range
+                x = max(blocking) + 0.3
+                self.segments.append([x, x])
+                self.channel.add("vss", x + 0.2, "top")
+                self.used["top"].append(x + 0.2)
+                x += 0.8
+                continue
+            pins = columns + [gate_x]
+            if all(abs(p - q) >= PITCH for p in pins for q in self.used[other]):
+                break
+            x += 0.05
+        for net, column in zip(nets_, columns):
+            self.channel.add(net, column, side)
+        self.channel.add(gate, gate_x, side)
+        self.used[side] += pins
+        self.placed.append((device, x, side))
+        if side == "top":
+            self.segments[-1][1] = right
+        self.cursor[side] = right + 0.4
+        return x
 
-# INT drops onto its track in the middle of the devices on INT
-int_columns = [pin[1] for pin in logic.pins if pin[0] == "int"]
-int_x = round((min(int_columns) + max(int_columns)) / 2 / 0.005) * 0.005 + 0.23
-logic.add("int", int_x, "via2")
+    def end(self):
+        return max(self.cursor.values())
 
-# MIMs side by side above the NMOS, right of the INT drop, so their met4 straps
-# stay clear of INT. Each plate reaches its track by a via2 tab.
-mim_x = []
-x = max(INT_X, int_x, 8 * SLOT_X) + 2.0
-for device in mims:
-    top_net, bottom_net = device["nodes"][:2]
-    mim_x.append(x)
-    logic.add(bottom_net, x + 0.6, "via2")
-    logic.add(top_net, x + 1.6, "via2")
-    x += max(device["params"]["w"], 2.5) + 1.6
-for net in spine_nets:
-    logic.add(net, spine_x[net], "top")
-logic.assign()
+    def nets(self):
+        return {pin[0] for pin in self.channel.pins}
+
+    def draw(self, logic_top):
+        far = {side: max([0.68 + device["params"]["w"] / fingers(device)
+                          for device, _, where in self.placed if where == side] + [1.1])
+               for side in ("top", "bottom")}
+        self.nzone = far["top"] + 0.45 + 0.41
+        self.top = logic_top
+        self.bottom = self.channel.draw(logic_top)
+        for device, x0, side in self.placed:
+            nets_, gate = terminals(device)
+            edge = logic_top if side == "top" else self.bottom
+            mos(x0, edge, side == "top", device["params"]["l"], device["params"]["w"], nets_, gate,
+                short="int" in nets_)
+        tap_n = logic_top + far["top"] + 0.45
+        for start, end in self.segments:
+            if end > start:
+                tap_rail("p", start, end + 0.2, tap_n)
+                rect("met1", start + 0.2 - 0.13, logic_top, start + 0.2 + 0.13, tap_n + 0.2)
+                implant("nsdm", start, end + 0.2, logic_top + 0.68, logic_top + far["top"])
+        start, end = self.segments[0][0], self.end()
+        tap_p = self.bottom - far["bottom"] - 0.45 - 0.41
+        tap_rail("n", start, end, tap_p)
+        rect("met1", start + 0.8 - 0.13, tap_p + 0.2, start + 0.8 + 0.13, self.bottom)
+        implant("psdm", start, end, self.bottom - 0.68, self.bottom - far["bottom"])
+        rect("nwell", start - 0.3, tap_p - 0.3, end + 0.3, self.bottom - 0.3)
+        self.floor = tap_p - 0.3
+
+    def add_mim(self, device, x):
+        top_net, bottom_net = device["nodes"][:2]
+        self.mims.append((device, x))
+        self.channel.add(bottom_net, x + 0.6, "via2")
+        self.channel.add(top_net, x + 1.6, "via2")
+
+    def draw_mims(self, cap_bottom):
+        for device, x1 in self.mims:
+            width, length = device["params"]["w"], device["params"]["l"]
+            top_net, bottom_net = device["nodes"][:2]
+            mim(x1, cap_bottom, x1 + width, cap_bottom + length)
+            y = self.channel.track_y(bottom_net)
+            rect("met3", x1 + 0.6 - 0.19, y - 0.19, x1 + 0.6 + 0.19, cap_bottom)
+            y = self.channel.track_y(top_net)
+            rect("met3", x1 + 1.6 - 0.19, y - 0.19, x1 + 1.6 + 0.19, y + 0.64)
+            square("via3", x1 + 1.6, y + 0.45, 0.1)
+            rect("met4", x1 + 1.6 - 0.4, y + 0.45 - 0.19, x1 + 1.6 + 0.4, cap_bottom + 0.5)
+
+
+# Row 1 under the array: the trim switches, inverters and everything on INT.
+# The tie trunks come down through a gap in its NMOS, INT drops in the same gap.
+ties = [nets[group]["tie"] for group in range(5)]
+gap = (min(trunk_x[net] for net in ties) - 0.6, max(trunk_x[net] for net in ties) + 0.6)
+row1 = Row(0.3, [gap])
+for group in range(5):
+    row1.place(trim["xminv%dn" % group])
+    row1.place(trim["xminv%dp" % group])
+for group in reversed(range(5)):
+    row1.place(trim["xmtie%dc" % group])
+for group in range(5):
+    row1.place(trim["xmtie%da" % group])
+for device in di:
+    row1.place(device)
+row1.place(named["reset"]["xmsw"])
+row1.place(named["reset"]["xmdm"])
+inputs = ["xmin1", "xmin2", "xmr", "xmin3", "xmin4"]
+for name in inputs + ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4"]:
+    row1.place(named["detect"][name])
+for group in range(5):
+    row1.place(trim["xmsink%db" % group])
+    row1.place(trim["xmsink%dc" % group])
+
+# Row 2: the detector's inverter chain and the one-shot
+row2 = Row(0.3)
+mims2 = []
+for device in detect:
+    if device["name"].lower() not in inputs + ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4"]:
+        row2.place(device)
+for device in reset:
+    if "cap_mim" in device["model"]:
+        mims2.append(device)
+    elif device["name"].lower() not in ("xmsw", "xmdm"):
+        row2.place(device)
+
+# Spines, INT drop and decoupling MIMs of row 1
+for net in left + ties:
+    row1.channel.add(net, trunk_x[net], "top")
+row1.channel.add("int", CENTRE, "via2")
+x = right_edge + 1.5
+for device in decaps:
+    row1.add_mim(device, x)
+    x += device["params"]["w"] + 1.6
+for device in mims2:
+    row2.add_mim(device, -device["params"]["w"] - 2.0)
+
+# Nets shared by the rows, on met3 past the right end of both
+shared = sorted((row1.nets() & row2.nets()) - {"int"})
+tabs = [pin[1] for pin in row1.channel.pins if pin[2] == "via2"]
+risers = {}
+x = max(row1.end(), row2.end()) + 0.8
+for net in shared:
+    while any(abs(x - tab) < 0.8 for tab in tabs):
+        x += 0.4
+    risers[net] = x
+    row1.channel.add(net, x, "via2")
+    row2.channel.add(net, x, "via2")
+    x += 0.8
+
+row1.channel.first = ["int"] + ties
+row1.channel.guarded = ["int", ties[-1]]
+row1.channel.last = ["reset/gate"]
+for row in (row1, row2):
+    row.channel.assign()
 
 # Vertical stack, array at y = 0
-far_n = max(0.68 + device["params"]["w"] / int(device["params"].get("nf", 1))
-            for device, _, side in placed if side == "top")
-far_p = max(0.68 + device["params"]["w"] / int(device["params"].get("nf", 1))
-            for device, _, side in placed if side == "bottom")
-nzone = far_n + 0.45 + 0.41
-logic_top = -1.0 - nzone
-logic_bottom = logic.draw(logic_top)
+far_top = max([0.68 + device["params"]["w"] / fingers(device)
+               for device, _, side in row1.placed if side == "top"])
+row1.draw(-1.0 - (far_top + 0.45 + 0.41))
+far_top = max([0.68 + device["params"]["w"] / fingers(device)
+               for device, _, side in row2.placed if side == "top"])
+row2.draw(row1.floor - 1.0 - (far_top + 0.45 + 0.41))
+row1.draw_mims(0.0)
+row2.draw_mims(row2.top + row2.nzone + 1.0)
 
-for device, x0, side in placed:
-    nets, gate = terminals(device)
-    if side == "top":
-        mos(x0, logic_top, True, device["params"]["l"], device["params"]["w"], nets, gate)
-    else:
-        mos(x0, logic_bottom, False, device["params"]["l"], device["params"]["w"], nets, gate)
+# Trunk spines into row 1
+for net in left + ties:
+    x = trunk_x[net]
+    rect("met1", x - 0.13, row1.top, x + 0.13, EXIT_Y)
 
-# Wells, implants and taps
-tap_n = logic_top + far_n + 0.45
-tap_rail("p", 0.3, row_end, tap_n)
-rect("met1", 0.5 - 0.13, logic_top, 0.5 + 0.13, tap_n + 0.2)
-implant("nsdm", 0.3, row_end, logic_top + 0.68, logic_top + far_n)
-tap_p = logic_bottom - far_p - 0.45 - 0.41
-tap_rail("n", 0.3, row_end, tap_p)
-rect("met1", 1.1 - 0.13, tap_p + 0.2, 1.1 + 0.13, logic_bottom)
-implant("psdm", 0.3, row_end, logic_bottom - 0.68, logic_bottom - far_p)
-rect("nwell", 0.0, tap_p - 0.3, row_end + 0.3, logic_bottom - 0.3)
+# INT spine from the drop to the top unit row
+int_y = row1.channel.track_y("int")
+rect("met3", CENTRE - 0.19, int_y - 0.19, CENTRE + 0.19, int_y + 0.64)
+square("via3", CENTRE, int_y + 0.45, 0.1)
+rect("met4", CENTRE - STRAP, int_y + 0.45 - 0.165, CENTRE + STRAP, strap_y[ROWS - 2] + STRAP)
 
-# Array spines down to the logic channel
-for net in spine_nets:
-    rect("met1", spine_x[net] - 0.13, logic_top, spine_x[net] + 0.13, spine_top[net])
-
-# INT: met4 from the array exit, along under the array, down to its track
-jog = -0.5
-rect("met4", INT_X - 0.4, jog - 0.4, INT_X + 0.4, row_edge(1) + PLATE_U + 0.4)
-rect("met4", min(INT_X, int_x) - 0.4, jog - 0.4, max(INT_X, int_x) + 0.4, jog + 0.4)
-int_y = logic.track_y("int")
-rect("met4", int_x - 0.4, int_y + 0.45 - 0.165, int_x + 0.4, jog + 0.4)
-rect("met3", int_x - 0.19, int_y - 0.19, int_x + 0.19, int_y + 0.64)
-square("via3", int_x, int_y + 0.45, 0.1)
-
-# MIMs: capm 1 um above the NMOS taps, tabs down to the tracks
-cap_bottom = logic_top + nzone + 1.0
-for device, x1 in zip(mims, mim_x):
-    width, length = device["params"]["w"], device["params"]["l"]
-    top_net, bottom_net = device["nodes"][:2]
-    mim(x1, cap_bottom, x1 + width, cap_bottom + length)
-    y = logic.track_y(bottom_net)
-    rect("met3", x1 + 0.6 - 0.19, y - 0.19, x1 + 0.6 + 0.19, cap_bottom)
-    y = logic.track_y(top_net)
-    rect("met3", x1 + 1.6 - 0.19, y - 0.19, x1 + 1.6 + 0.19, y + 0.64)
-    square("via3", x1 + 1.6, y + 0.45, 0.1)
-    rect("met4", x1 + 1.6 - 0.4, y + 0.45 - 0.19, x1 + 1.6 + 0.4, cap_bottom + 0.5)
+# Shared nets between the rows
+for net, x in risers.items():
+    rect("met3", x - 0.165, row2.channel.track_y(net) - 0.165, x + 0.165, row1.channel.track_y(net) + 0.165)
 
 # ==============================================================================
 # Ports, labelled on their met2 tracks
 # ==============================================================================
 for port in core_ports:
-    if port not in logic.tracks:
+    channel = row1.channel if port in row1.channel.tracks else row2.channel
+    if port not in channel.tracks:
         sys.exit("port %s has no track" % port)
-    low, _ = logic.spans[port]
-    y = logic.track_y(port)
+    low, _ = channel.spans[port]
+    y = channel.track_y(port)
     rect("met2.pin", low - 0.16, y - 0.13, low + 0.5, y + 0.13)
     top.shapes(index["met2.label"]).insert(db.Text(port, db.Trans(db.Point(nm(low + 0.1), nm(y)))))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
-dummies = sum(1 for mark in slots.values() if mark == "D")
+dummies = sum(1 for row in range(ROWS) for column in range(COLUMNS) if mark(row, column) == "D")
 print("tally_core: %d transistors, %d MIMs and %d dummy MIMs, %.1f x %.1f um, in %s" % (
-    len(placed) + 2 * sum(len(names) for names in units.values()),
-    len(mims) + 1 + sum(len(names) for names in units.values()), dummies,
+    len(row1.placed) + len(row2.placed) + 2 * sum(len(names) for names in units.values()),
+    len(decaps) + len(mims2) + 1 + sum(len(names) for names in units.values()), dummies,
     top.dbbox().width(), top.dbbox().height(), os.path.relpath(OUT, ROOT)))
 
 # Picture for the documents: layout/tally_core.py --png doc/layout_core.png
