@@ -1,7 +1,7 @@
-* channel.sp: whole channel with the counter over two frames
+* channel.sp: whole channel with the counter over one k = 3 frame
 * ==============================================================================
 * channel.sp
-* Whole channel and frame counter, tester frame then photodiode frame
+* Whole channel and frame counter, first k = 3 frame after TEST
 * ==============================================================================
 
 .include cells/tally_core.spice
@@ -15,21 +15,21 @@ Xrefs   vbdi vrst 0 tally_refs
 Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={trim_code}
 
 * Bench photodiode
-* 200 nA while TEST is high, so a dump that leaks into INT raises the tester's
-* frame. It falls to 100 nA well before TEST drops and steps back to 200 nA
-* exactly at the frame edge that ends the second frame, so a window that lags
-* the frame would count too many.
-Iph pd 0 PWL(0 200n 120u 200n 120.001u 100n 551.3164u 100n 551.3174u 200n)
+* 200 nA while TEST is high, so a dump that leaks into INT moves the tester's
+* rate. It falls to 100 nA 33 us before TEST drops, five time constants of the
+* photodiode node, and goes dark at the frame edge that ends the first frame,
+* so a window that lags the frame would count too few.
+Iph pd 0 PWL(0 200n 30u 200n 30.001u 100n 307.17578u 100n 307.17678u 0)
 Cpd pd 0 20p
 Rpd pd 0 10G
 
 * Tester, 100 nA on TIN with TEST high from the start
 * TEST and the tester's source drop exactly at the frame edge that starts the
-* second frame, so that frame is the first one on the photodiode.
-Itest tin 0 PWL(0 100n 307.17578u 100n 307.17678u 0)
+* first frame, so it is the first frame on the photodiode.
+Itest tin 0 PWL(0 100n 63.03516u 100n 63.03616u 0)
 Ctin  tin 0 10p
 Rtin  tin 0 10G
-Vtest test_src 0 PWL(0 {vdd} 307.17578u {vdd} 307.17678u 0)
+Vtest test_src 0 PWL(0 {vdd} 63.03516u {vdd} 63.03616u 0)
 Rtest test_src test 1k
 
 Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
@@ -67,11 +67,10 @@ save v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2) v(count3) v(count4)
 + v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 + v(count12) v(count13) v(count14) v(count15)
 
-* Baseline at the third clock edge, frame edges at the 11th and 19th, second
-* strobe two clock periods later. The first frame counts the tester, the
-* second the photodiode. The 4 ns step limit reads the PULSE period 0.24% short
-* of a 1.6 ns limit, under one count in a frame, at 0.7 of the run time.
-tran 0.1n 615u 0 4n
+* Baseline at the third clock edge, frame edge at the 11th, strobe two clock
+* periods later. The 4 ns step limit reads the PULSE period 0.24% short of a
+* 1.6 ns limit, under one count in a frame, at 0.7 of the run time.
+tran 0.1n 370u 0 4n
 wrdata channel.dat v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2)
 + v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
 + v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)

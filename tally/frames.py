@@ -127,8 +127,11 @@ def main(argv=None):
     parser.add_argument("--k", type=int, help="frame length 2^k periods, for strobe 1")
     parser.add_argument("--pulses", action="store_true",
                         help="also print the first PULSE time and the widest PULSE")
-    parser.add_argument("--reference", type=int,
-                        help="strobe whose PULSE rate the frame is checked against")
+    reference = parser.add_mutually_exclusive_group()
+    reference.add_argument("--reference", type=int,
+                           help="strobe whose PULSE rate the frame is checked against")
+    reference.add_argument("--reference-window", type=float, nargs=2, metavar=("START", "STOP"),
+                           help="times in us whose PULSE rate the frame is checked against")
     arguments = parser.parse_args(argv)
 
     folder = post.run_dir(arguments.folder)
@@ -136,11 +139,17 @@ def main(argv=None):
     data = wrdata.read(folder / arguments.file, COLUMNS)
     result = check_strobe(data, vdd, arguments.latency, arguments.frame, arguments.k)
     figures = [("count", result.count), ("count_error", result.error)]
+    window = None
     if arguments.reference is not None:
         reference = check_strobe(data, vdd, arguments.latency, arguments.reference, arguments.k)
+        window = (reference.start, reference.stop)
+    elif arguments.reference_window is not None:
+        window = tuple(1e-6 * time for time in arguments.reference_window)
+        if not window[1] > window[0]:
+            raise MeasurementError(f"reference window {arguments.reference_window} is empty")
+    if window is not None:
         pulse = edges.find_edges(data["time"], data["v(pulse)"], vdd).rising
-        figures.append(("carry_error", carry_error(
-            pulse, (reference.start, reference.stop), (result.start, result.stop))))
+        figures.append(("carry_error", carry_error(pulse, window, (result.start, result.stop))))
     if arguments.pulses:
         first, widest = pulse_summary(data, vdd)
         figures += [("first_pulse_us", first), ("pulse_width_max_ns", widest)]

@@ -233,3 +233,35 @@ def test_pulse_summary_picks_the_widest(write_wrdata, vdd, tmp_path, capsys, wid
     loaded = frames.wrdata.read(tmp_path / "channel.dat", frames.COLUMNS)
     summary = frames.pulse_summary(loaded, VDD)
     assert summary == pytest.approx([2.0, 6.5], abs=1e-3)
+
+
+def test_reference_window_matches_the_reference_strobe(write_wrdata, vdd, tmp_path, capsys):
+    build(write_wrdata, reference())
+    base = [str(tmp_path), "--latency", str(LATENCY), "--frame", "2", "--k", str(K)]
+    assert frames.main(base + ["--reference", "1"]) == 0
+    by_strobe = capsys.readouterr().out
+    start, stop = (FRAME_EDGES[0] - 2 ** K) * CLK_S * 1e6, FRAME_EDGES[0] * CLK_S * 1e6
+    assert frames.main(base + ["--reference-window", str(start), str(stop)]) == 0
+    assert capsys.readouterr().out == by_strobe
+
+
+def test_reference_window_in_us(write_wrdata, vdd, tmp_path, capsys):
+    # Periods 10 to 17 hold 10 edges, and the window in seconds would hold none.
+    build(write_wrdata, reference())
+    base = [str(tmp_path), "--latency", str(LATENCY), "--frame", "2", "--k", str(K)]
+    assert frames.main(base + ["--reference-window", "10", "18"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    pulse = pulse_times()
+    inside = pulse[(pulse >= 10e-6) & (pulse < 18e-6)]
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    last = pulse[pulse < FRAME_EDGES[0] * CLK_S][-1]
+    expected = int(np.floor((FRAME_EDGES[1] * CLK_S - last) / period))
+    assert int(lines["carry_error"]) == window_pulses(FRAME_EDGES[0], FRAME_EDGES[1]) - expected
+
+
+@pytest.mark.parametrize("window", [["18", "10"], ["12", "12"], ["1e3", "2e3"]])
+def test_reference_window_failures(write_wrdata, vdd, tmp_path, window):
+    build(write_wrdata, reference())
+    arguments = [str(tmp_path), "--latency", str(LATENCY), "--frame", "2", "--k", str(K),
+                 "--reference-window"] + window
+    assert frames.main(arguments) != 0
