@@ -1,31 +1,29 @@
 * reset.sp: one-shot width, overload period and reset switch injection
 * ==============================================================================
 * reset.sp
-* One-shot timing and reset switch injection at the hold points
+* One-shot timing and reset injection of the core at the hold points
 * ==============================================================================
 
+.include cells/tally_core.spice
 .include benches/tally_bench.inc
+.include benches/trim_code.inc
 .option method=gear trtol=1
 
 Xsupply vdd 0 tally_supply
-Xrefs   vbdi vrst_pin 0 tally_refs
-XCvrst1 vrst_pin 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCvrst2 vrst_pin 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCvbdi  vbdi 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xrefs   vbdi vrst 0 tally_refs
+Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={trim_code}
 
-* 13 x 13 um of MIM plus the blocks' own load make about 400 fF on INT.
+* The core at the tester's code, fed through IN
 .param iint=100n
-XCint int 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-Iph   int 0 {iint}
-Xdet  int vbdi trig vdd 0 tally_detect
-Xrst  trig int vrst_pin vbdi pulse vdd 0 tally_reset
+Iin   in 0 {iint}
+Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
 Cpulse pulse 0 50f
 
-.ic v(int)=0.6
+.ic v(xcore.int)=0.6 v(xcore.xreset.q)=0
 
 .control
 set num_threads=1
-save v(int) v(pulse) v(vrst_pin)
+save v(xcore.int) v(pulse)
 
 * ------------------------------------------------------------------------------
 * Points
@@ -71,9 +69,9 @@ foreach point 0 1 2 3 4
   let vtwo = -1
   meas tran ton when v(pulse)=0.9 rise=2
   meas tran toff when v(pulse)=0.9 fall=2
-  meas tran vend find v(int) at={toff - 1n}
-  meas tran vone find v(int) at={toff + 2n}
-  meas tran vtwo find v(int) at={toff + 4n}
+  meas tran vend find v(xcore.int) at={toff - 1n}
+  meas tran vone find v(xcore.int) at={toff + 2n}
+  meas tran vtwo find v(xcore.int) at={toff + 4n}
   if (ton lt 0) or (toff le ton) or (vend lt 0) or (vone lt 0) or (vtwo lt 0)
     echo "error: second reset pulse at point $point was not measured"
     quit 1
@@ -96,8 +94,8 @@ foreach point 0 1 2 3 4
   * --------------------------------------------------------------------------
   * Overload, trig held asserted by 200 uA
   * --------------------------------------------------------------------------
-  * INT rests on the junction clamp near -0.7 V between pulses, so trig stays
-  * asserted and the period is set by the one-shot alone.
+  * IN and INT are pulled down to the junction clamps between pulses, so trig
+  * stays asserted and the period is set by the one-shot alone.
   alterparam iint=200u
   reset
   option temp=$&temperature
