@@ -1,16 +1,15 @@
-* startup.sp: power-up, dark start and overload recovery
+* startup.sp: power-up and overload recovery
 * ==============================================================================
 * startup.sp
-* Power-up, dark start and overload recovery
+* Power-up at 100 nA and overload recovery
 * ==============================================================================
 
 .include cells/tally_core.spice
-.include cells/tally_afe.spice
 .include benches/tally_bench.inc
 .option method=gear trtol=1
 
-* Run 1 powers up at 100 nA and steps to 2, 20 and 200 uA for 4 us each.
-* Run 2 powers up in the dark and sees 100 nA from 40 us.
+* Power-up at 100 nA, then steps to 2, 20 and 200 uA for 4 us each. The dark
+* start is benches/startup_dark.sp, so each run stays under 10 minutes.
 .param istart=100n ione=2u itwo=20u ithree=200u
 
 * Supply ramp over 2 us through 1 ohm
@@ -35,7 +34,8 @@ Imirror 0 sense PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 64u
 
 Rtin tin 0 1k
 Rtest test 0 1k
-Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_afe
+Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
+Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
 Cpulse pulse 0 60f
 
 .control
@@ -44,19 +44,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pulse) v(monitor)
 
-* Run 1
-tran 0.1n 285u 0 1.6n uic
+* The step limit is a 250th of the period at 100 nA, twice that of the loop
+* benches, because the 100 nA stretches hold nearly all of the run.
+tran 0.1n 285u 0 3.2n uic
 let iph = v(monitor)
 wrdata startup_overload.dat v(vdd) v(pulse) iph
-
-* Run 2
-alterparam istart=0
-alterparam ione=100n
-alterparam itwo=100n
-alterparam ithree=100n
-reset
-tran 0.1n 150u 0 1.6n uic
-let iph = v(monitor)
-wrdata startup_dark.dat v(vdd) v(pulse) iph
 .endc
 .end

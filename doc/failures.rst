@@ -294,39 +294,92 @@ logic row, straight under the array, and the one-shot in a second row. The base
 was reshaped to 7.9 x 5.6 um to fit the hole, which keeps its capacitance (81.2
 fC at code 16 on the schematic, typical).
 
-The table gives the figures of the redrawn core. The wiring loads are the
+The unit and the base were then resized to the load left on INT. Every unit is
+now 2.05 x 2.05 um in a 3.55 x 3.83 um tile, the base is the same size as a unit,
+and the bottom-plate tab of the base was moved left of the tie trunks, which
+pass under the smaller base. The array keeps its plan, so it is still
+common-centroid, and the core is 112.7 x 64.7 um.
+
+The table gives the figures of the three versions. The wiring loads are the
 extracted coupling from INT, and at code 0 from the tie nodes and plates as
 well, to every other net.
 
-============================  ==========  ============
-Figure                        First cut   Redrawn
-============================  ==========  ============
-Wiring on INT at code 0       about 180   90 fF
-Wiring on INT at code 31      66 fF       48 fF
-Tie node, group 0 to 4        11 to 42    11 to 22 fF
-q16, typical                  116.9 fC    106.2 fC
-q16, slow                     142.2 fC    130.9 fC
-q16, fast                     103.7 fC    94.6 fC
-============================  ==========  ============
+============================  ==========  =============  ==========
+Figure                        First cut   Redrawn        Resized
+============================  ==========  =============  ==========
+Unit and base (um)            1.92, 6.65  1.92, 7.9x5.6  2.05, 2.05
+Wiring on INT at code 0       about 180   90 fF          87 fF
+Wiring on INT at code 31      66 fF       48 fF          47 fF
+Tie node, group 0 to 4        11 to 42    11 to 22 fF    11 to 22 fF
+q16, typical                  116.9 fC    106.2 fC       91.2 fC
+q16, slow                     142.2 fC    130.9 fC       113.8 fC
+q16, fast                     103.7 fC    94.6 fC        81.4 fC
+============================  ==========  =============  ==========
 
-The q16 figures come from `signoff sim signoff/tally_core.toml core --corner
-typical,slow,fast -j 3`. The trim range on the extracted core (trimrange bench,
-10 samples, seed 1, through a copy of the channel configuration that lists the
-drawn core) gives a low spare of -16.1% to 0.1% and a high spare of 40.5% to
-66.6% at typical, and -5.5% to 6.6% and 21.9% to 41.8% at fast. At slow the
-code 0 charge is 93.8 fC to 116.6 fC, and 6 of 10 samples at code 31 do not
-reach their eighth pulse within the 12 us window. The low end needs the code 0
-charge cut by about 41 fC at slow while the high end allows only about 13 fC at
-fast, so no base size keeps 5% at both ends, and the base was left at the
-schematic value.
+The next table gives the trim range on the extracted core as the span of each
+spare over 10 samples.
 
-Two parts remain. The wiring that loads INT only at low codes (tie nodes and
-plates, about 42 fF) narrows the range, because the schematic had under 6% of
-spare at each end. The tie nodes of groups 3 and 4 span the full height of the
-array, and moving their shared switches into the hole under the base would
-shorten them by about half. Magic also gives the reset dummy, whose source and
-drain are both INT, a source junction of 12.4 um^2 and 94.8 um, which is about
-the whole diffusion of the INT node and is counted again on the other devices.
+=======  ================  ================  ================  ================
+Corner   Low, redrawn      High, redrawn     Low, resized      High, resized
+=======  ================  ================  ================  ================
+typical  -16.1% to 0.1%    40.5% to 66.6%    13.4% to 21.2%    28.3% to 47.7%
+slow     -45.8% to -17.3%  4 of 10 measured  -11.8% to 5.7%    58.7% to 80.1%
+fast     -5.5% to 6.6%     21.9% to 41.8%    19.2% to 24.9%    11.5% to 25.0%
+=======  ================  ================  ================  ================
+
+The resized core meets both spares at typical and fast. At slow the code 0
+charge is 75.4 fC to 89.4 fC, and one sample of the code 31 run (sample 1) does
+not reach its eighth pulse within the 12 us of the bench. The average step from
+code 0 to code 31 at typical is 1.24 fC to 1.76 fC over the samples.
+The trim search on the extracted core at typical picks code 10 at 80.50 fC
+through TIN, and the photodiode then reads 80.95 fC, 0.15 fC above the
+q_trimmed row (trim bench, run trim_1).
+
+The code 0 charge does not depend on the unit, and each femtofarad on INT adds
+about 0.22 fC at every corner (scratch runs of the trimrange deck, mismatch
+off, with the unit or the base changed in the extracted netlist). At slow the
+nominal code 0 charge is about 81 fC, and a 5% spare over the samples needs it
+near 69 fC, so about 55 fF must come off INT at code 0, of which the base can
+give at most 12 fF. The untrimmed charge at slow misses its row for the same
+reason.
+
+The shared switches were left in the logic row. With the tie trunks cut at the
+lower edge of the array (scratch extraction), the parts of the tie nodes below
+the array couple 15.5 fF in all to nets other than INT and the tie nodes, and
+the parts inside the array 34.3 fF. Moving the switches into the hole would
+save those 15.5 fF less the gate and VDD wiring that they would then need,
+about 3 fC at slow. Group 4 sits in the top and bottom rows, so its tie node
+spans the array wherever its switches are placed.
+
+Magic also gives the reset dummy, whose source and drain are both INT, a source
+junction of 12.4 um^2 and 94.8 um. This is the whole diffusion of INT (11.4
+um^2 on the other devices and 1.0 um^2 of the dummy's own), counted a second
+time. A test cell showed that ext2spice does this to the first device whose
+source and drain are one net, folded or not, so no drawing of the dummy avoids
+it while LVS still matches. Set to the dummy's own area in a scratch run, it
+accounts for 3.5 fC at code 0 at typical and 4.1 fC at slow.
+
+The sizes are set for the extracted core. On the schematics of the channel's
+configuration, which carry none of this wiring, the code 0 charge is 36.5 fC to
+45.4 fC and the high spare at fast is -3.9% to 3.0% (trimrange, 10 samples,
+run tr_schem), so that configuration needs the drawn core's layout before its
+trim rows mean anything, and the trim code of the channel benches must be
+searched again.
+
+The figures come from the following runs::
+
+    signoff extract signoff/tally_core.toml tally_core
+    signoff sim signoff/tally_core.toml core --corner typical,slow,fast -j 3 \
+      --out build/range_core
+    signoff sim build/range/tt_drawn.toml trimrange --corner typical,slow,fast \
+      --samples 10 -j 6 --out build/range/tr_1
+    signoff sim signoff/twilight_tally.toml trimrange --corner typical,slow,fast \
+      -j 3 --out build/range/tr_schem
+    signoff sim build/range/tt_drawn.toml trim --corner typical --out build/range/trim_1
+
+The configuration build/range/tt_drawn.toml is a copy of the channel's with
+`cells = ["tally_core", "tally_mux"]` and a `[[cell]]` entry that gives the
+layout of tally_core.
 
 1.14 First frame after TEST
 ---------------------------
@@ -344,3 +397,110 @@ at typical), and the carry error is 0, -1 and 0 at typical, slow and fast
 (channel, run ch_fix of this change). The remaining -1 at slow is the
 fraction of a count lost to the 0.8 mV step where the carried residue leaves
 the expected count within a fraction of its floor.
+
+1.15 Run time of the supply and start-up benches
+------------------------------------------------
+
+The supply bench averaged the counter over four PULSE periods that held one
+rising CLK edge, so the CLK domain was charged as if CLK ran at 312 kHz. It
+took 1,752 s at typical and did not finish within 30 minutes at slow (supply,
+signoff sim with the cells of commit 96d75ef). The 478 counter cells make
+32,822 equations, and the Sparse solver spent most of each step on them. The
+bench now uses KLU and takes the counter as its leakage plus a charge per
+PULSE and a charge per CLK period, both measured on the counter's own supply
+with CLK running 50 ns periods ahead of the first PULSE.
+
+The front end stays in the same deck, because alone it does not reach an
+operating point. Gmin and source stepping fail, and the transient operating
+point leaves the photodiode node 7 mV low, which shortened the PULSE period
+from 807 ns to 688 ns (scratch deck of the front end alone, typical). An
+``.if`` around either part cannot be used, because ngspice then evaluates the
+kit's parameters in file order and the capacitor models meet undefined
+parameters. Two PULSE periods in place of four read the front end 4% low
+(scratch run), so the four periods are kept.
+
+The supply figures at typical are given in the following table (supply,
+signoff sim with the cells of commit 96d75ef, CPU time of the run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - idd_afe_ua
+     - 2.795
+     - 2.847
+   * - idd_counter_ua
+     - 0.537
+     - 0.472
+   * - idd_ua
+     - 3.332
+     - 3.319
+   * - Run time
+     - 1,752 s (wall, loaded machine)
+     - 587 s
+
+The counter draws 6.9 nA of leakage, 346 fC per PULSE at 1.239 MHz and
+1,125 fC per CLK period, so its CLK domain adds 37 nA.
+
+In the start-up bench 80% of the steps in the 100 nA stretches sat at the
+1.6 ns limit, and those stretches hold 420 us of the 435 us. The limit is now
+3.2 ns. Both transients together still took 621 s at fast, so the dark start
+is now a bench of its own (startup_dark), with rows of the project for its
+settle time and longest reset. The figures are given in the following table
+(startup, signoff sim with the cells of commit 96d75ef, both transients in one
+deck, CPU time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limit
+     - settle_us
+     - longest_reset_ns
+     - min_period_ns
+     - Run time
+   * - typical
+     - 1.6 ns
+     - 36.92
+     - 6.063
+     - 12.42
+     - 733 s
+   * - typical
+     - 3.2 ns
+     - 38.27
+     - 6.067
+     - 11.30
+     - 532 s
+   * - slow
+     - 1.6 ns
+     - 34.91
+     - 6.460
+     - 25.16
+     - 618 s
+   * - slow
+     - 3.2 ns
+     - 35.70
+     - 6.551
+     - 23.04
+     - 393 s
+   * - fast
+     - 1.6 ns
+     - 42.78
+     - 6.173
+     - 6.57
+     - 925 s (wall, loaded machine)
+   * - fast
+     - 3.2 ns
+     - 40.87
+     - 6.266
+     - 7.12
+     - 621 s
+
+The shortest overload period depends on the step limit. At 200 uA and
+typical it is 13.30 ns at a 1.6 ns limit, 14.40 ns at 0.4 ns and 14.41 ns
+with reltol=1e-4 at any limit from 1.6 ns to 20 ns (scratch 60 us deck with
+one 200 uA step, typical). The start-up bench's min_period_ns is therefore no
+measure of the re-fire rule, which the reset bench holds at a 0.1 ns limit
+(row refire_period).

@@ -309,11 +309,11 @@ named = {cell: {device["name"].lower(): device for device in devices}
 # ==============================================================================
 # Trim array
 # ==============================================================================
-# Tiles of 3.42 x 3.70 um hold a unit MIM with its two plate switches under it.
-# The pitch is set by the MIM rules: 1.34 um from a capm to any other plate,
-# with the plate's via2 tab on its upper edge.
+# Each tile holds a unit MIM with its two plate switches under it. The pitch is
+# set by the MIM rules: 1.34 um from a capm to any other plate, with the plate's
+# via2 tab on its upper edge.
 CAP = trim["xcunit0_0"]["params"]["w"]
-TX, TY = 3.42, 3.70
+TX, TY = CAP + 1.50, CAP + 1.78
 CX, CY = (TX - CAP) / 2, 0.75
 XD = TX / 2                 # switch column, plate riser and tab
 BANDS = (0.85, 2.14)        # switch bands of a tile row, one group each
@@ -489,10 +489,12 @@ mim(base_x1, base_y1, base_x1 + base_w, base_y1 + base_l)
 # Bottom plate to the tap rail of a row under the base
 rail = [row * TY + 0.205 for row in range(hole_low, hole_high + 1)
         if base_y1 + 0.4 < row * TY + 0.205 < base_y1 + base_l - 0.4][0]
-rect("met3", base_x1 - 0.435, rail - 0.185, base_x1, rail + 0.185)
-square("via2", base_x1 - 0.25, rail, 0.1)
-rect("met2", base_x1 - 0.395, rail - 0.185, base_x1 - 0.105, rail + 0.185)
-square("via1", base_x1 - 0.25, rail, 0.075)
+# The tab clears the tie trunks, which pass under a small base.
+tab_x = min(base_x1, min(trunk_x[nets[group]["tie"]] for group in range(5)) - 1.45) - 0.25
+rect("met3", tab_x - 0.185, rail - 0.185, base_x1 + 0.5, rail + 0.185)
+square("via2", tab_x, rail, 0.1)
+rect("met2", tab_x - 0.145, rail - 0.185, tab_x + 0.145, rail + 0.185)
+square("via1", tab_x, rail, 0.075)
 
 # INT: the unit straps, a spine down the middle, and two side spines for the
 # rows that the hole splits
