@@ -4,6 +4,7 @@
 * Integration capacitance at every trim code
 * ==============================================================================
 
+.include cells/tally_capdac.spice
 .param vstart=0.75 vstop=0.53 tstep=1n tedge=1n
 
 * Supply and logic levels

@@ -4,6 +4,8 @@
 * Detector overshoot and delay against ramp rate
 * ==============================================================================
 
+.include cells/tally_detect.spice
+.include cells/tally_reset.spice
 .include benches/tally_bench.inc
 .option method=gear trtol=1
 

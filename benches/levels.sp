@@ -1,5 +1,11 @@
 * levels.sp: DC levels of the input and the reset switch
+* ==============================================================================
+* levels.sp
+* DC levels of the input device and the reset switch
+* ==============================================================================
 
+.include cells/tally_di.spice
+.include cells/tally_reset.spice
 .param vbdi=0.53 vrst=0.75
 
 * Supplies and references

@@ -4,6 +4,9 @@
 * Input path and detector noise for the frame estimate
 * ==============================================================================
 
+.include cells/tally_di.spice
+.include cells/tally_detect.spice
+.include cells/tally_reset.spice
 .include benches/tally_bench.inc
 
 Xsupply vdd 0 tally_supply

@@ -99,7 +99,9 @@ foreach point 0 1 2 3 4
   alterparam iint=200u
   reset
   option temp=$&temperature
-  tran 0.02n 300n 0 0.1n
+  * At slow, 0 C, 1.75 V the detector first fires after about 220 ns, because
+  * its starved node carries its extracted wiring, so the run is 500 ns.
+  tran 0.02n 500n 0 0.1n
 
   * Rising edges counted on the samples, so every edge measured below exists
   let high = v(pulse) gt 0.9

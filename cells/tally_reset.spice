@@ -54,12 +54,13 @@ XMwn1 wr   gate ws   vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Gate on VDD, so the NMOS overdrive of over 1.2 V holds the width within 3 ns to 6 ns.
-XMws  ws   vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W = 0.8 um centres the width on the extracted core, whose wiring adds about
+* 10 fF to wr and 35 fF to the switch gate. The wider device also spreads less
+* than the 0.42 um one did (1.7:1 against 1.8:1 over the corners).
+XMws  ws   vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.8 nf=1
++ ad=0.23 as=0.23 pd=2.18 ps=2.18
 
-* Gate capacitance, so the slow corner's thicker oxide offsets part of its weaker pull-down.
-* W = 3.1 um centres the 1.73:1 spread of the width in the 3 ns to 6 ns of the pin
-* (3.2 ns at fast, 0 C, 1.85 V and 5.6 ns at slow, 70 C, 1.75 V).
+* Gate capacitance, so the slow corner's thicker oxide offsets part of its weaker pull-down
 XMcw  vss  wr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
 + ad=0.9 as=0.9 pd=6.78 ps=6.78
 
@@ -83,10 +84,11 @@ XMwn4 width wb2 vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Hold-off, from the end of the pulse, starved like the width element
 * ------------------------------------------------------------------------------
-* hr is held at VDD while PULSE is high and falls through two units of the
+* hr is held at VDD while PULSE is high and falls through three units of the
 * width pull-down onto two units of its capacitor, so the hold-off is about
-* four discharges of wr and tracks the width over the corners. The re-fire
-* period in overload is then 14 ns to 26 ns. VBDI is no longer used here.
+* six discharges of wr and tracks the width over the corners. The re-fire
+* period in overload is then 13 ns to 21 ns on the extracted core. VBDI is no
+* longer used here.
 
 * Precharge, W = 1.68 um fills the 80 fF of hr well within the shortest pulse
 XMhp1 hr   pn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
@@ -95,11 +97,14 @@ XMhp1 hr   pn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
 XMhn1 hr   pn   hs1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* Two units of XMws in series, half its current
-XMhs1 hs1  vdd  hs2  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMhs2 hs2  vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.42 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Three units of XMws in series, a third of its current. Two units left the
+* shortest period at 11.3 ns once the pull-down was widened.
+XMhs1 hs1  vdd  hs2  vss sky130_fd_pr__nfet_01v8 l=6 w=0.8 nf=1
++ ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMhs2 hs2  vdd  hs3  vss sky130_fd_pr__nfet_01v8 l=6 w=0.8 nf=1
++ ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMhs3 hs3  vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.8 nf=1
++ ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * Two units of XMcw, twice its capacitance
 XMch1 vss  hr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1

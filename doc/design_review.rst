@@ -147,3 +147,82 @@ plan.
      - The linearity bench runs the tester's search at 27 C and 1.8 V of each
        process first and sweeps at that code.
      - linearity bench
+
+4. Third review
+===============
+
+The third review took the channel from the schematic at three corners to the
+drawn and extracted core. The following table gives its findings. Each row
+names the test or run that covers it, and the figures of the runs are in the
+README and in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The zero-input offset transient measured the settling of the
+       photodiode node, which on 20 pF at a few pA takes seconds, so the
+       offset had no figure.
+     - high
+     - The offset is measured at DC with INT held at five points across its
+       swing, gmin of 1e-18 S, and a second sweep with 20 pA added at the
+       photodiode that must read 20 pA more within 10%. Both run at the fast
+       corner of the offset row. At typical and slow the sweeps of the drawn
+       core settle on readings of tens of nA, which the known-current check
+       refuses.
+     - offset bench (rows offset and offset_known)
+   * - T2
+     - The block benches (levels, capdac, detector, reset) ran in no CI
+       configuration, so the PULSE width, the 10 ns re-fire rule, the
+       photodiode bias and the reset overdrive were checked by nothing.
+     - high
+     - Rows of the project's own configuration: photodiode_bias,
+       reset_overdrive and reset_resistance on the levels bench, and
+       reset_width_max, reset_width_min and refire_period on the reset
+       bench, which now runs the whole core through IN, so the width and
+       re-fire rows hold on the extracted core.
+     - levels and reset benches at every corner; planted fault
+       holdoff_length (refire_period)
+   * - T3
+     - The sign-off took 34 minutes on 8 cores, and the supply, channel and
+       start-up runs each took 17 to 26 minutes.
+     - medium
+     - The channel runs one k = 3 frame with a 4 ns step limit, the supply
+       bench averages the counter per PULSE and per CLK period from short
+       windows, and the dark start is a bench of its own. Each bench's time
+       is in the README.
+     - clean-clone CI run
+   * - T4
+     - Extraction adds wiring to INT, so the trim spare of 5.8% at each end
+       on the schematic does not survive the drawn core.
+     - high
+     - The core was drawn compactly and the unit and base were resized from
+       the extracted trim-range runs. Both spares hold at typical and fast,
+       but at slow the low spare stays short, because the wiring of the trim
+       groups that are off loads INT at code 0. Listed as open with its
+       three attempts.
+     - trimrange bench on the extracted core; core bench (q_untrimmed)
+   * - T5
+     - The first frame after TEST lost two counts, because the photodiode
+       dump had its drain on VDD and its DIBL held the photodiode 7 mV away
+       from its bias under the input device.
+     - medium
+     - The dump's drain is on VRST, near INT.
+     - channel bench (row first_frame_after_test)
+   * - T6
+     - The wiring of the drawn one-shot lengthened PULSE beyond 6 ns.
+     - high
+     - The one-shot was resized on the extracted core.
+     - reset bench on the extracted core
+   * - T7
+     - The detector bench's slow ramp did not reach the trip within its run
+       at ff, 70 C, 1.75 V, where the trip is lowest.
+     - low
+     - The slow ramp starts 15 mV above the trip and the run is 4.5 us.
+     - detector bench at the crossing corners (corner runs, section 3)

@@ -504,3 +504,17 @@ with reltol=1e-4 at any limit from 1.6 ns to 20 ns (scratch 60 us deck with
 one 200 uA step, typical). The start-up bench's min_period_ns is therefore no
 measure of the re-fire rule, which the reset bench holds at a 0.1 ns limit
 (row refire_period).
+
+1.16 Offset sweeps at typical and slow
+--------------------------------------
+
+On the extracted core the DC sweeps of the offset bench give 16.4 pA at fast,
+with the 20 pA known current reading 0.3% low, but at typical and slow they
+settle on currents of 7 nA to 170 nA into INT that change sign along the sweep
+(offset bench, signoff sim at the three corners, runs off2 and off3 of this
+session). A first sweep with the known current as the starting point, and
+gmin and abstol raised to 1e-15, gave the same readings, so the solver finds
+a balanced state of the one-shot and detector loops rather than the idle
+state. The offset and its known-current check are run at the fast corner
+only, where the specification sets the offset. The known-current check
+refuses such a reading, which is how this was found.

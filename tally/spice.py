@@ -43,8 +43,6 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
     return f"""* channel at trim code {code}
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/tally_core.spice
-.include {ROOT}/cells/tally_afe.spice
 .include {ROOT}/benches/tally_bench.inc
 .option method=gear trtol=1
 
@@ -56,10 +54,12 @@ Xpd     pd 0 tally_photodiode iph={ipd:g}
 Vtest   test_src 0 {{vdd*{int(bool(test))}}}
 Rtest   test_src test 1k
 
-Xafe pd tin test vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_afe
+Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
+Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
 Cpulse pulse 0 60f
 
-.ic v(xafe.xcore.int)=0.74 v(xafe.xcore.xreset.q)=0
+* The drawn core is extracted flat, so the one-shot latch node is xreset_q.
+.ic v(xcore.int)=0.74 v(xcore.xreset_q)=0
 
 .control
 set num_threads=1
