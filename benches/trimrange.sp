@@ -34,7 +34,9 @@ Cp1    pulse1 0 60f
 .control
 set num_threads=1
 save v(pulse0) v(pulse1)
-tran 0.1n 12u 0 2n
+* Code 31 at slow reaches 144 fC on the extracted core, a period of 1.44 us,
+* so the eighth pulse can come after 12 us.
+tran 0.1n 16u 0 2n
 
 * Mean period over five periods after two start-up pulses
 meas tran ta0 when v(pulse0)=0.9 rise=3
