@@ -27,12 +27,13 @@ XMdn  dump test  pd  vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 XMdp  dump testb pd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Same size and gate as the input device, so PD keeps its bias while it is steered away.
+* Same size, fingers and gate as the drawn input device, so PD keeps its bias
+* while it is steered away.
 * Its drain sits on VRST, near INT, because with the drain on VDD its DIBL set PD
 * 7 mV away from its bias under the input device, and the first frame after TEST
 * lost two counts to recharging the photodiode.
-XMdump vrst vbdi dump vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMdump vrst vbdi dump vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=24
++ ad=5.8 as=6.29 pd=6.96 ps=10.9
 
 * ------------------------------------------------------------------------------
 * Test current path, T switch

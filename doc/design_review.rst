@@ -56,11 +56,10 @@ run that covers it.
      - In overload the one-shot re-fires every 4 ns to 6 ns and a 20-bit count
        aliases to a plausible reading.
      - high
-     - Hold-off from the end of each pulse, re-fire while trig stays
-       asserted, 22-bit Gray count. The shortest period in overload is
-       12.4 ns at typical but 6.6 ns at fast (startup), so the 10 ns rule is
-       still open at fast.
-     - startup bench with steps to 200 uA (min_period_ns); logic bench at
+     - Hold-off from the end of each pulse, copied from the width element,
+       re-fire while trig stays asserted, 22-bit Gray count. The shortest
+       period in overload on the extracted core is 12.9 ns at fast.
+     - reset bench with 200 uA into IN (row refire_period); logic bench at
        k = 8 (not built yet)
    * - R5
      - At slow the reset overdrive is 0.21 V and the photodiode bias at 200 nA
@@ -75,9 +74,10 @@ run that covers it.
        current and corrupts the trim and the next frame.
      - medium
      - The unselected photodiode goes to a dump NMOS of the input device's
-       size with its gate on VBDI. The multiplexer takes VBDI as a pin for it.
-     - trim bench with 0 nA and 200 nA on PD (code, code_pd200); first frame
-       after TEST falls (not built yet)
+       size with its gate on VBDI and its drain on VRST. The multiplexer
+       takes VBDI and VRST as pins for it.
+     - trim bench with 0 nA and 200 nA on PD (code, code_pd200); channel
+       bench (row first_frame_after_test)
    * - R7
      - The counted window lags the frame and the first frame after reset is
        short.
@@ -90,16 +90,16 @@ run that covers it.
        low.
      - medium
      - The supply bench includes the counter as its synthesised netlist of
-       kit cells, 478 cells on separate supply. It reads 3.33 uA in all, of
-       which the counter draws 0.54 uA (supply, typical).
+       kit cells, 478 cells on separate supply, averaged per PULSE and per
+       CLK period.
      - supply bench, channel and counter supplies apart
    * - R9
      - A known input stepped within the offset run reaches INT at about 1%,
        so the offset reads 100 times high.
      - medium
-     - Zero input and the known input run as separate transients from their
-       own operating points, with a slope check.
-     - offset bench (open, see the failure notes)
+     - Zero input and the known input run as separate DC sweeps with INT
+       held, and the known input must read its own value within 10%.
+     - offset bench at DC (rows offset and offset_known, finding T1)
    * - R10
      - A noise bench of the input path alone reads 0.34 of shot noise and
        passes, leaving out the detector's trip noise.
@@ -218,7 +218,8 @@ README and in the design notes.
    * - T6
      - The wiring of the drawn one-shot lengthened PULSE beyond 6 ns.
      - high
-     - The one-shot was resized on the extracted core.
+     - The width pull-down was widened to 0.8 um and the hold-off takes
+       three of its units in series, sized on the extracted core.
      - reset bench on the extracted core
    * - T7
      - The detector bench's slow ramp did not reach the trip within its run

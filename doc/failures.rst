@@ -518,3 +518,56 @@ a balanced state of the one-shot and detector loops rather than the idle
 state. The offset and its known-current check are run at the fast corner
 only, where the specification sets the offset. The known-current check
 refuses such a reading, which is how this was found.
+
+1.17 PULSE width on the extracted core
+--------------------------------------
+
+On the extracted core the reset bench, which now runs the whole core through
+IN, gave widths of 6.18 ns to 8.03 ns at typical and 5.25 ns to 6.85 ns at
+fast, with shortest re-fire periods of 23.5 ns and 20.1 ns (reset bench, drawn
+core, signoff sim at the three corners). At slow, 0 C, 1.75 V the overload run
+gave only three pulses in 300 ns. The extracted wiring adds about 10 fF to the
+width node wr and 35 fF to the switch gate, which lengthen the discharge of wr
+and the fixed gate delays.
+
+The attempts were made on the extracted netlist in scratch overload runs at
+fast (0 C, 1.85 V), typical (27 C, 1.8 V) and slow (70 C, 1.75 V), then in the
+cell.
+
+=======  ==========================================  ======================  ===========
+Attempt  Change                                      Width, fast / typical   Period at
+                                                     / slow (ns)             fast (ns)
+=======  ==========================================  ======================  ===========
+1        Width pull-down and hold-off units 1.1 um   2.66 / 3.31 / 4.31      8.5
+2        0.9 um                                      3.04 / 3.82 / 5.01      10.2
+3        0.7 um                                      3.61 / 4.59 / 6.08      12.8
+4        0.8 um, two hold-off units in series        3.30 / 4.21 / 5.44      11.3
+5        0.8 um, three hold-off units in series      3.30 / 4.21 / 5.44      12.7
+=======  ==========================================  ======================  ===========
+
+Attempt 5 is kept. Over the three corners and the hold points the reset bench
+gives widths of 3.24 ns to 5.47 ns and a shortest period of 12.9 ns at fast,
+14.7 ns at typical and 17.1 ns at slow (reset bench, signoff sim of this
+change at the three corners, run reset_final). The detector fires first only
+after about 220 ns at slow, 0 C, 1.75 V, because its starved node carries
+48 fF of extracted wiring, so the overload run of the bench is now 500 ns.
+INT is up to 0.53 mV from VRST 1 ns before the switch opens, against 0.28 mV
+before. On the schematics, which carry none of the wiring, the same cell
+gives 1.73 ns to 2.78 ns, so the one-shot is sized for the drawn core only.
+
+1.18 Fingers of the drawn input device (open)
+---------------------------------------------
+
+The layout script folds every device into fingers of at most 2.4 um to fit
+the logic rows, so the input device is drawn as 24 fingers of 1.67/0.5 um
+where its schematic had 8 fingers of 5/0.5 um, and LVS matches the two because
+it merges parallel devices. The narrow fingers fall into another model bin
+with a higher threshold. The photodiode dump, still drawn as 8 fingers of
+5 um, then held the photodiode about 7 mV away from its bias under the input
+device, and the first frame after TEST lost two counts on the extracted core
+(channel, typical, run ch_typ_final of this session), as in note 1.14. The
+schematics of the input device and the dump now give the drawn fingers. With
+them the photodiode bias at 200 nA and slow is 44.9 mV against the 50 mV row
+(levels, run lev_nf24), 5.6 mV below the 50.4 mV of the wide fingers. The fix
+is a taller row for the input device, so it can be drawn with 5 um fingers
+again. It is listed as open.
