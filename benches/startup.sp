@@ -44,9 +44,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pulse) v(monitor)
 
-* The step limit is a 250th of the period at 100 nA, twice that of the loop
-* benches, because the 100 nA stretches hold nearly all of the run.
-tran 0.1n 285u 0 3.2n uic
+* The step limit is a 200th of the period at 100 nA, as in the channel bench,
+* because the 100 nA stretches hold nearly all of the run.
+tran 0.1n 285u 0 4n uic
 let iph = v(monitor)
 wrdata startup_overload.dat v(vdd) v(pulse) iph
 .endc

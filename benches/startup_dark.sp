@@ -43,9 +43,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pulse) v(monitor)
 
-* The step limit is a 250th of the period at 100 nA, twice that of the loop
-* benches, as in startup.sp.
-tran 0.1n 150u 0 3.2n uic
+* The step limit is a 200th of the period at 100 nA, as in the channel bench,
+* because the 100 nA stretches hold nearly all of the run.
+tran 0.1n 150u 0 4n uic
 let iph = v(monitor)
 wrdata startup_dark.dat v(vdd) v(pulse) iph
 .endc
