@@ -185,6 +185,22 @@ channel itself. The overload steps were cut to 4 us, which still drives the
 photodiode node to its overload level, and the supply bench averages over four
 periods with a coarser step limit.
 
+The clean-clone run of commit 59a37ec still took 2,071 s, with single runs of
+17 to 26 minutes. The channel now runs one k = 3 frame after the tester's
+frame instead of two frames, with a 4 ns step limit, which reads the PULSE
+period 0.24% short of the 1.6 ns limit at 0.7 of the time (channel, typical,
+runs ch_fine and ch_coarse of this session). The extracted core costs about
+twice the schematic's time a step, because its 202 transistors and 887
+coupling capacitors replace 153 transistors (scratch 100 us channel runs with
+rusage). The first whole run on the extracted core took 1,880 s, over the 30
+minutes, and the start-up bench at fast took 679 s, over the 10 minutes of a
+single run (clean-clone CI of commit a850b8b). The start-up benches then took
+the 4 ns step limit of the channel, and the longest benches were listed first
+in the configuration so that they start first. Neither change moved the
+times: the clean-clone CI of commit 8c34cb2 took 1,912 s, and the start-up
+bench at fast 702 s, both still over their budgets and open. The overload
+steps at 200 uA, not the step limit, set the start-up bench's time.
+
 1.12 Hold-off at fast
 ---------------------
 

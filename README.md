@@ -53,7 +53,67 @@ first logic row under the array, and the one-shot in the second. The core is
 
 ## 3. Results
 
-@@RESULTS@@
+Every figure below comes from the `signoff run signoff/twilight_tally.toml`
+that `bash .ci/run` started on a clean clone of commit 8c34cb2 (1,912 s
+for the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
+bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
+(ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
+says what was simulated: the extracted core with the schematic multiplexer, or
+the schematic blocks alone. Where a row holds over supply, temperature or
+samples, the span is given.
+
+| Row | Limit | Typical | Slow | Fast | View | Status |
+|---|---|---|---|---|---|---|
+| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.64 fC | | | extracted | met |
+| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 78.95 to 83.85 fC | 75.91 to 89.25 fC | 81.01 to 82.63 fC | extracted | missed at slow, open |
+| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 9.2% to 26.3% | -17.7% to 15.9% | 15.9% to 28.7% | extracted | missed at slow, open |
+| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 22.9% to 42.7% | 52.4% to 83.8% | 6.3% to 21.9% | extracted | met |
+| Counts in one k = 3 frame at 100 nA, trim code 10 (channel) | 296 to 314 at typical, 244 to 407 | 306 | 245 | 338 | extracted | met |
+| Frame count less PULSE edges (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
+| First frame after TEST, carry error (channel) | -1 to 1 | 0 | -1 | 1 | extracted | met |
+| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | | no figure | | extracted | open |
+| Offset at zero input (offset) | -40 pA to 40 pA | | | 16.42 pA | extracted | met |
+| Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.32% | extracted | met |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | 4.24 uA | | | extracted | met |
+| Power-up and overload recovery to steady period (startup) | at most 100 us | 28.91 us | 27.04 us | 32.76 us | extracted | met |
+| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.27 ns | 14.77 ns | 7.20 ns | extracted | met |
+| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 38.77 us | 35.12 us | 42.63 us | extracted | met |
+| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.27 ns | 14.78 ns | 7.24 ns | extracted | met |
+| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.74 to 4.68 ns | 4.44 to 5.47 ns | 3.24 to 4.08 ns | extracted | met |
+| Shortest re-fire period in overload (reset) | at least 10 ns | 14.69 ns | 17.12 ns | 12.88 ns | extracted | met |
+| Photodiode bias at 200 nA (levels) | at least 50 mV | 84.45 mV | 44.85 mV | 139.9 mV | schematic | missed at slow, open |
+| Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
+| Reset switch on-resistance (levels) | at most 1190 ohm | 781 ohm | 1008 ohm | 701 ohm | schematic | met |
+| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 1.19 | 1.06 | 1.27 | schematic | unmet |
+| Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 90.92 fC | 113.28 fC | 81.13 fC | extracted | missed at slow, open |
+
+The nonlinearity run at slow gave no figure: at 500 nA its detector lag
+leaves fewer than four whole periods in the run (linearity). The stretch row
+of nonlinearity from 1 nA to 500 nA has no figure for the same reason. The
+trim code that the tester picks at 27 C and 1.8 V on the extracted core is 10
+at typical. The model, the logic bench and the counter's flow are not built
+yet, and their rows are open in `signoff/pending` with every other part of
+the specification that is not built.
+
+The following table gives the longest single run of each bench in that CI
+run, from the run folder's start to its last output, with eight runs in
+parallel.
+
+| Bench | Runs | Longest run |
+|---|---|---|
+| startup | 3 | 702 s (fast), over the 10 minutes of a single run |
+| supply | 1 | 479 s |
+| channel | 3 | 451 s |
+| noise | 3 | 349 s |
+| linearity | 3 | 260 s |
+| trim | 13 | 226 s |
+| reset | 3 | 213 s |
+| startup_dark | 3 | 165 s |
+| trimrange | 30 | 114 s |
+| offset, levels | 1 and 3 | under 2 s |
+
+The specification check took 1,611 s and the planted fault about 4 minutes,
+so the whole CI run is over its 30 minutes (see the design notes, note 1.11).
 
 ## 4. Use
 
