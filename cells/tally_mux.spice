@@ -32,8 +32,8 @@ XMdp  dump testb pd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 * Its drain sits on VRST, near INT, because with the drain on VDD its DIBL set PD
 * 7 mV away from its bias under the input device, and the first frame after TEST
 * lost two counts to recharging the photodiode.
-XMdump vrst vbdi dump vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=24
-+ ad=5.8 as=6.29 pd=6.96 ps=10.9
+XMdump vrst vbdi dump vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * ------------------------------------------------------------------------------
 * Test current path, T switch

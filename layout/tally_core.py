@@ -21,7 +21,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44),
+    "met4": (71, 20), "capm": (89, 44), "lvtn": (125, 44),
     "met2.label": (69, 5), "met2.pin": (69, 16),
 }
 
@@ -174,7 +174,8 @@ def mos_plan(x0, length, fingers, gate_left=False):
     return columns, gate_x, pitch, right
 
 
-def mos(x0, y_edge, up, length, width, nets, gate, gate_left=False, local=(), short=False):
+def mos(x0, y_edge, up, length, width, nets, gate, gate_left=False, local=(), short=False,
+        lvt=False):
     """Draws a transistor beside a channel edge at y_edge, growing away from it.
 
     up is True when the channel lies below. Returns the pins that reach the
@@ -195,6 +196,8 @@ def mos(x0, y_edge, up, length, width, nets, gate, gate_left=False, local=(), sh
     far = diff_u + finger
 
     box("diff", columns[0] - 0.145, diff_u, columns[-1] + 0.145, far)
+    if lvt:
+        box("lvtn", columns[0] - 0.325, diff_u - 0.18, columns[-1] + 0.325, far + 0.31)
 
     # Gates joined by a bar on the channel side, one contact at its end
     centres = [(columns[k] + columns[k + 1]) / 2 for k in range(fingers)]
@@ -516,8 +519,12 @@ for net, (low, high) in trunk_y.items():
 WMAX = 2.4          # widest finger, wider devices are folded
 
 
+# The input device keeps the 5 um fingers of its schematic, because narrower
+# fingers fall into a model bin with a higher threshold and cost photodiode bias.
 def fingers(device):
     count = int(device["params"].get("nf", 1))
+    if device in di:
+        return count
     return count * max(1, int(math.ceil(device["params"]["w"] / count / WMAX - 1e-9)))
 
 
@@ -540,7 +547,7 @@ class Row:
         self.cursor = {"top": start + 1.4, "bottom": start + 1.4}
 
     def place(self, device):
-        side = "top" if device["model"].endswith("nfet_01v8") else "bottom"
+        side = "top" if "nfet_01v8" in device["model"] else "bottom"
         other = "bottom" if side == "top" else "top"
         nets_, gate = terminals(device)
         x = self.cursor[side]
@@ -586,7 +593,7 @@ class Row:
             nets_, gate = terminals(device)
             edge = logic_top if side == "top" else self.bottom
             mos(x0, edge, side == "top", device["params"]["l"], device["params"]["w"], nets_, gate,
-                short="int" in nets_)
+                short="int" in nets_, lvt=device["model"].endswith("_lvt"))
         tap_n = logic_top + far["top"] + 0.45
         for start, end in self.segments:
             if end > start:
@@ -636,8 +643,12 @@ for device in di:
     row1.place(device)
 row1.place(named["reset"]["xmsw"])
 row1.place(named["reset"]["xmdm"])
+# The whole detector sits in row 1, so its starved node stays a short track
+# and only trig crosses to the one-shot.
 inputs = ["xmin1", "xmin2", "xmr", "xmin3", "xmin4"]
-for name in inputs + ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4"]:
+chain = ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4", "xmfb", "xmp1", "xmn1", "xmp2", "xmn2",
+         "xmp3", "xmn3"]
+for name in inputs + chain:
     row1.place(named["detect"][name])
 for group in range(5):
     row1.place(trim["xmsink%db" % group])
@@ -646,9 +657,8 @@ for group in range(5):
 # Row 2: the detector's inverter chain and the one-shot
 row2 = Row(0.3)
 mims2 = []
-for device in detect:
-    if device["name"].lower() not in inputs + ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4"]:
-        row2.place(device)
+if {device["name"].lower() for device in detect} != set(inputs + chain):
+    sys.exit("detector devices and their placement differ")
 for device in reset:
     if "cap_mim" in device["model"]:
         mims2.append(device)
