@@ -41,15 +41,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Input path noise current
-noise v(isense) Iph dec 20 0.1 10meg
-setplot noise1
-let input = onoise_spectrum
-wrdata noise_input.dat input
-setplot const
-
-* Trip point: the starved node at 0.45 V on the way up
-dc Vtrip 0.60 0.45 -0.1m
+* Trip point: the starved node at 0.45 V on the way up. Past the trip the
+* one-shot re-fires with trig held and has no DC solution, so every point there
+* needs gmin stepping. A coarse sweep finds the trip and a fine one resolves it.
+dc Vtrip 0.60 0.45 -5m
+meas dc coarse when v(xdet.x)=0.45 cross=1
+let upper = coarse + 5m
+let lower = coarse - 5m
+dc Vtrip $&upper $&lower -0.1m
 meas dc vbias when v(xdet.x)=0.45 cross=1
 alter Vtrip dc = $&vbias
 let trip_mv = 1000*vbias
@@ -57,10 +56,19 @@ echo "trip_mv = $&trip_mv"
 
 * Detector noise and gain at that point
 noise v(xdet.x) Vtrip dec 20 1 10g
+setplot previous
+set spectrum = $curplot
 ac dec 20 1 10g
 let gain = abs(v(xdet.x))
-let output = noise3.onoise_spectrum
+let output = {$spectrum}.onoise_spectrum
 wrdata noise_detector.dat output gain
+
+* Input path noise current
+noise v(isense) Iph dec 20 0.1 10meg
+setplot previous
+let input = onoise_spectrum
+wrdata noise_input.dat input
+setplot const
 
 * Frame of 256 periods of 32.768 kHz at 100 nA, 80 fC over the 0.22 V swing
 echo "cap_f = 364e-15" > noise_params.dat

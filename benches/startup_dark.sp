@@ -1,51 +1,22 @@
 * startup_dark.sp: power-up in the dark, then 100 nA
 * ==============================================================================
 * startup_dark.sp
-* Power-up in the dark, then 100 nA from 40 us
+* Power-up in the dark, then 100 nA from 50 us
 * ==============================================================================
 
 .include cells/tally_core.spice
-.include benches/tally_bench.inc
-.option method=gear trtol=1
 
-* The stimulus of startup.sp with its steps held at 100 nA
-.param istart=0 ione=100n itwo=100n ithree=100n
-
-* Supply ramp over 2 us through 1 ohm
-Vsupply vdd_src 0 PWL(0 0 2u {vdd})
-Rsupply vdd_src vdd 1
-Xrefs   vbdi vrst 0 tally_refs
-Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code=13
-
-* Bench photodiode with a stepped photocurrent
-Iph  pd 0 PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 64u {ione}
-+ 64.1u 100n 134u 100n 134.1u {itwo} 138u {itwo} 138.1u 100n 208u 100n 208.1u {ithree}
-+ 212u {ithree} 212.1u 100n)
-Cpd  pd 0 20p
-Rpd  pd 0 10G
-
-* The same steps in volts, one volt an ampere, for the post script
-Bmonitor monitor 0 V = i(Vsense)
-Vsense sense 0 0
-Imirror 0 sense PWL(0 {istart} 40u {istart} 40.1u 100n 60u 100n 60.1u {ione} 64u {ione}
-+ 64.1u 100n 134u 100n 134.1u {itwo} 138u {itwo} 138.1u 100n 208u 100n 208.1u {ithree}
-+ 212u {ithree} 212.1u 100n)
-
-Rtin tin 0 1k
-Rtest test 0 1k
-Xmux  pd tin test vbdi vrst in vdd 0 tally_mux
-Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
-Cpulse pulse 0 60f
+* The steps of startup.sp held at 100 nA
+.param istart=0 ione=100n itwo=100n
+.param tfirst=50u tstep=2u tsettle=50u
+.include benches/startup.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pulse) v(monitor)
-
-* The step limit is a 200th of the period at 100 nA, as in the channel bench,
-* because the 100 nA stretches hold nearly all of the run.
-tran 0.1n 150u 0 4n uic
+tran 0.1n 115u 0 4n uic
 let iph = v(monitor)
 wrdata startup_dark.dat v(vdd) v(pulse) iph
 .endc

@@ -8,48 +8,47 @@
 .include benches/tally_bench.inc
 .option method=gear trtol=1
 
+.param range_code=0
+
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
+Xtrim   t0 t1 t2 t3 t4 0 tally_trim code={range_code}
+Xpd     pd 0 tally_photodiode iph=100n
+Rtin    tin 0 1k
+Rtest   test 0 1k
+Xmux    pd tin test vbdi vrst in vdd 0 tally_mux
+Xcore   in vbdi vrst t0 t1 t2 t3 t4 pulse vdd 0 tally_core
+Cpulse  pulse 0 60f
 
-* Code 0
-Xtrim0 t00 t01 t02 t03 t04 0 tally_trim code=0
-Xpd0   pd0 0 tally_photodiode iph=100n
-Rtin0  tin0 0 1k
-Rtest0 test0 0 1k
-Xmux0  pd0 tin0 test0 vbdi vrst in0 vdd 0 tally_mux
-Xcore0 in0 vbdi vrst t00 t01 t02 t03 t04 pulse0 vdd 0 tally_core
-Cp0    pulse0 0 60f
-
-* Code 31
-Xtrim1 t10 t11 t12 t13 t14 0 tally_trim code=31
-Xpd1   pd1 0 tally_photodiode iph=100n
-Rtin1  tin1 0 1k
-Rtest1 test1 0 1k
-Xmux1  pd1 tin1 test1 vbdi vrst in1 vdd 0 tally_mux
-Xcore1 in1 vbdi vrst t10 t11 t12 t13 t14 pulse1 vdd 0 tally_core
-Cp1    pulse1 0 60f
-
-.ic v(xcore0.int)=0.74 v(xcore1.int)=0.74 v(xcore0.xreset.q)=0 v(xcore1.xreset.q)=0
+* INT is held at mid-swing for the operating point, so the input node starts at
+* its average bias. From VRST it starts a few mV off and settles over about
+* 7 us (20 pF over the input device's gm), which read the first periods up to
+* 1% long.
+.ic v(xcore.int)=0.64 v(xcore.xreset.q)=0
 
 .control
 set num_threads=1
-save v(pulse0) v(pulse1)
-* Code 31 at slow reaches 144 fC on the extracted core, a period of 1.44 us,
-* so the eighth pulse can come after 12 us.
-tran 0.1n 16u 0 2n
+save v(pulse)
 
-* Mean period over five periods after two start-up pulses
-meas tran ta0 when v(pulse0)=0.9 rise=3
-meas tran tb0 when v(pulse0)=0.9 rise=8
-meas tran ta1 when v(pulse1)=0.9 rise=3
-meas tran tb1 when v(pulse1)=0.9 rise=8
-let q0_fc  = 100e-9*(tb0 - ta0)/5*1e15
-let q31_fc = 100e-9*(tb1 - ta1)/5*1e15
-let low_spare_pct  = 100*(1 - q0_fc/80)
-let high_spare_pct = 100*(q31_fc/80 - 1)
+* Code 0, then code 31 on the same sample. The mean period is taken over five
+* periods after two start-up pulses. Code 31 at slow reaches 144 fC on the
+* extracted core, a period of 1.44 us, so its eighth pulse can come after 12 us.
+tran 0.1n 10u 0 2n
+meas tran ta0 when v(pulse)=0.9 rise=3
+meas tran tb0 when v(pulse)=0.9 rise=8
+let q0_fc = 100e-9*(tb0 - ta0)/5*1e15
+let low_spare_pct = 100*(1 - q0_fc/80)
 echo "q0_fc = $&q0_fc"
-echo "q31_fc = $&q31_fc"
 echo "low_spare_pct = $&low_spare_pct"
+
+alterparam range_code=31
+reset
+tran 0.1n 14u 0 2n
+meas tran ta1 when v(pulse)=0.9 rise=3
+meas tran tb1 when v(pulse)=0.9 rise=8
+let q31_fc = 100e-9*(tb1 - ta1)/5*1e15
+let high_spare_pct = 100*(q31_fc/80 - 1)
+echo "q31_fc = $&q31_fc"
 echo "high_spare_pct = $&high_spare_pct"
 .endc
 .end

@@ -20,9 +20,12 @@ PERIODS = 5
 def pick_code(charge_at, target=TARGET, low=0, high=31):
     """Code whose charge per count is nearest the target.
 
-    charge_at(code) must rise with the code. A binary search brackets the
-    target between two neighbouring codes, and the nearer of the two wins.
-    Targets outside the range give the end code.
+    charge_at(code) must rise with the code. The target is bracketed between
+    two neighbouring codes by interpolating between the ends of the bracket,
+    which takes four or five runs on a near-linear array. After three steps in
+    a row that do not halve the bracket, the next one bisects it, so a bent
+    array still ends in a few more runs than a binary search. The nearer of the two codes
+    wins, and targets outside the range give the end code.
     """
     measured = {}
 
@@ -31,20 +34,32 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
             measured[code] = charge_at(code)
         return measured[code]
 
+    def falling(code_a, code_b):
+        return MeasurementError(f"charge falls from code {code_a} to code {code_b}")
+
     if charge(low) >= target:
         return low, measured
     if charge(high) <= target:
         return high, measured
+    slow_steps = 0
     while high - low > 1:
-        middle = (low + high) // 2
+        if slow_steps >= 3:
+            middle = (low + high) // 2
+        else:
+            if charge(high) <= charge(low):
+                raise falling(low, high)
+            guess = low + (target - charge(low)) / (charge(high) - charge(low)) * (high - low)
+            middle = min(high - 1, max(low + 1, int(round(guess))))
+        width = high - low
         if charge(middle) <= target:
             low = middle
         else:
             high = middle
+        slow_steps = slow_steps + 1 if 2 * (high - low) > width and slow_steps < 3 else 0
     ordered = sorted(measured.items())
     for (code_a, charge_a), (code_b, charge_b) in zip(ordered, ordered[1:]):
         if charge_b < charge_a:
-            raise MeasurementError(f"charge falls from code {code_a} to code {code_b}")
+            raise falling(code_a, code_b)
     best = low if target - charge(low) <= charge(high) - target else high
     return best, measured
 

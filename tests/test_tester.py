@@ -17,13 +17,21 @@ def test_pick_code_nearest():
     # 70 fC plus 1.3 fC a code: 80 fC lies between 7 (79.1) and 8 (80.4), nearer 8
     code, measured = pick_code(linear_charge(70.0, 1.3))
     assert code == 8
-    assert len(measured) <= 7
+    assert sorted(measured) == [0, 7, 8, 31]
 
 
 def test_pick_code_nearest_below():
     # 79.9 at code 7 and 81.2 at code 8
     code, _ = pick_code(linear_charge(70.8, 1.3))
     assert code == 7
+
+
+def test_pick_code_bent_array():
+    # Step of 0.53 fC at code 0 rising to 2.33 fC at code 31: 80 fC lies
+    # between 14 (78.88) and 15 (80.25), nearer 15
+    code, measured = pick_code(lambda code: (66.0 + 0.5 * code + 0.03 * code ** 2) * 1e-15)
+    assert code == 15
+    assert len(measured) <= 7
 
 
 def test_pick_code_ends():
