@@ -57,7 +57,11 @@ Xcounter clk rst_n pulse k0 k1 k2 k3 count0 count1 count2 count3 count4 count5
 + count6 count7 count8 count9 count10 count11 count12 count13 count14 count15
 + frame ovf vdd 0 tally_counter_rtl
 
-.ic v(xcore.int)=0.74 v(xcore.xreset.q)=0
+* INT is held at mid-swing for the operating point, so the input node starts at
+* its average bias. From VRST it starts a few mV off and settles over about
+* 7 us (20 pF over the input device's gm), which read the first periods up to
+* 1% long.
+.ic v(xcore.int)=0.64 v(xcore.xreset.q)=0
 
 .control
 set num_threads=1

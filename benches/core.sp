@@ -15,7 +15,11 @@ Xpd     in 0 tally_photodiode iph=100n
 Xcore   in vbdi vrst t0 t1 t2 t3 t4 pulse vdd 0 tally_core
 Cpulse  pulse 0 60f
 
-.ic v(xcore.int)=0.74 v(xcore.xreset.q)=0
+* INT is held at mid-swing for the operating point, so the input node starts at
+* its average bias. From VRST it starts a few mV off and settles over about
+* 7 us (20 pF over the input device's gm), which read the first periods up to
+* 1% long.
+.ic v(xcore.int)=0.64 v(xcore.xreset.q)=0
 
 .control
 set num_threads=1

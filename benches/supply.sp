@@ -55,7 +55,11 @@ Cload0 count0 0 5f
 Cload1 count1 0 5f
 Cloadf frame 0 5f
 
-.ic v(xcore.int)=0.74 v(xcore.xreset.q)=0
+* INT is held at mid-swing for the operating point, so the input node starts at
+* its average bias. From VRST it starts a few mV off and settles over about
+* 7 us (20 pF over the input device's gm), which read the first periods up to
+* 1% long.
+.ic v(xcore.int)=0.64 v(xcore.xreset.q)=0
 
 .control
 set num_threads=1

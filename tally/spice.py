@@ -59,7 +59,11 @@ Xcore in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd 0 tally_core
 Cpulse pulse 0 60f
 
 * The drawn core is extracted flat, so the one-shot latch node is xreset_q.
-.ic v(xcore.int)=0.74 v(xcore.xreset_q)=0
+* INT is held at mid-swing for the operating point, so the input node starts at
+* its average bias. From VRST it starts a few mV off and settles over about
+* 7 us (20 pF over the input device's gm), which read the first periods up to
+* 1% long.
+.ic v(xcore.int)=0.64 v(xcore.xreset_q)=0
 
 .control
 set num_threads=1

@@ -7,11 +7,16 @@ import sys
 
 from tally import MeasurementError, linearity, post, spice, tester
 
+# Detector delay, PULSE and hold-off add to every period. At 500 nA and slow
+# they take the period past 1.4 times its nominal length.
+DEAD_S = 100e-9
+
 
 def run_point(folder, header, netlist, code, nano):
     """One linearity run through PD at nano nA, PULSE written for the post script."""
     current = nano * 1e-9
-    tstop = tester.TARGET * 1.4 / current * (linearity.SKIP_EDGES + linearity.MIN_PERIODS + 2.5)
+    period = tester.TARGET * 1.4 / current + DEAD_S
+    tstop = period * (linearity.SKIP_EDGES + linearity.MIN_PERIODS + 2.5)
     wave = f"linearity_{nano}n.dat"
     deck = spice.channel_deck(header, netlist, wave, code, f"{tstop:.4g}", test=False,
                               ipd=current)
