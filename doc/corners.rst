@@ -6,75 +6,75 @@ twilight-tally corner runs
 ===============================================
 
 `make corners` runs the channel bench (one k = 3 frame at 100 nA after a frame
-on the tester, trim code 10) on the extracted core over the three processes,
+on the tester, trim code 12) on the extracted core over the three processes,
 1.75 V and 1.85 V, and 0 C and 70 C. The runs below were made on commit
-89c06ba (`make corners`, 1,576 s on 8 cores, shared with `make mismatch`).
-Start-up is the time of the first PULSE after the supply is up, and the
-longest reset is the widest PULSE of the run. The carry error is the first
-frame on the photodiode against the tester's rate and the carried residue.
+3c5f1e0 (`make corners`, 964 s on 8 cores). Start-up is the time of the first
+PULSE after the supply is up, and the longest reset is the widest PULSE of the
+run. The carry error is the first frame on the photodiode against the tester's
+rate and the carried residue. The target exits non-zero, because the
+count_typical row is judged at every point of the run, where it holds only at
+typical.
 
 =========  =====  ======  =====  ===========  ===========  =======  ==========
 Process    Temp   Supply  Count  Count error  Carry error  Start-up Longest
                                                            (us)     reset (ns)
 =========  =====  ======  =====  ===========  ===========  =======  ==========
-typical    0 C    1.75 V  293    0            -1           0.803    4.18
-typical    0 C    1.85 V  295    0            -2           0.792    3.73
-typical    70 C   1.75 V  309    0            -1           0.757    4.53
-typical    70 C   1.85 V  311    0            -1           0.748    4.14
-slow       0 C    1.75 V  244    0            -2           0.966    5.03
-slow       0 C    1.85 V  247    0            -2           0.950    4.44
-slow       70 C   1.75 V  281    0            -2           0.828    5.31
-slow       70 C   1.85 V  283    0            -2           0.819    4.79
-fast       0 C    1.75 V  329    0            -1           0.713    3.56
-fast       0 C    1.85 V  332    0            -1           0.703    3.24
-fast       70 C   1.75 V  333    0            -1           0.702    3.96
-fast       70 C   1.85 V  336    0            -1           0.692    3.66
+typical    0 C    1.75 V  303    0            -1           0.433    4.42
+typical    0 C    1.85 V  304    0            0            0.429    3.95
+typical    70 C   1.75 V  305    0            0            0.425    4.83
+typical    70 C   1.85 V  305    0            0            0.421    4.42
+slow       0 C    1.75 V  273    0            0            0.487    5.30
+slow       0 C    1.85 V  273    0            0            0.483    4.68
+slow       70 C   1.75 V  278    0            0            0.466    5.65
+slow       70 C   1.85 V  278    0            0            0.462    5.10
+fast       0 C    1.75 V  335    0            0            0.391    3.78
+fast       0 C    1.85 V  334    0            -1           0.388    3.43
+fast       70 C   1.75 V  334    0            0            0.390    4.23
+fast       70 C   1.85 V  334    0            0            0.386    3.91
 =========  =====  ======  =====  ===========  ===========  =======  ==========
 
-Every frame count equals the PULSE edges in its window, and every count lies
-within the 244 to 407 of the specification, the slow corner at 0 C and 1.75 V
-on its lower bound. The carry errors of -2 are failures of these runs. They
-were made while the photodiode dump was still drawn with wider fingers than
-the input device (design notes, failure note 1.18). With the dump given the
-input device's fingers the typical corner reads a carry error of 0 and 306
-counts (channel bench, commit a850b8b). The corners were not run again after
-that change.
+Every frame count equals the PULSE edges in its window, every count lies
+within the 244 to 407 of the specification, and every carry error within its
+row's -1 to 1. At one process the counts move by 5 at most with supply and
+temperature. Before the detector's input units became low-threshold devices
+they moved by up to 37 at slow (commit 89c06ba), because the detector's delay
+grew at 0 C (design notes, note 1.3).
 
 2. Mismatch at typical
 ======================
 
 `make mismatch` runs the same bench over ten fixed-seed mismatch samples at
-tt, 27 C and 1.8 V, on commit 89c06ba (`make mismatch`, 1,579 s on 8 cores).
+tt, 27 C and 1.8 V, on commit 3c5f1e0 (`make mismatch`, 874 s on 8 cores).
 
 ======  =====  ===========  ===========  ========  ==========
 Sample  Count  Count error  Carry error  Start-up  Longest
                                          (us)      reset (ns)
 ======  =====  ===========  ===========  ========  ==========
-1       306    0            -2           0.761     4.13
-2       318    0            -1           0.733     3.94
-3       324    0            -1           0.716     4.18
-4       288    0            -2           0.815     4.02
-5       337    0            -2           0.687     4.09
-6       301    0            -1           0.777     4.16
-7       274    0            -1           0.858     4.09
-8       307    0            -2           0.756     4.15
-9       302    0            -1           0.774     4.01
-10      315    0            -1           0.740     4.11
+1       310    0            0            0.414     4.37
+2       320    0            0            0.386     4.21
+3       311    0            0            0.410     4.26
+4       304    0            0            0.429     4.40
+5       306    0            0            0.422     4.39
+6       307    0            0            0.419     4.36
+7       319    0            0            0.389     4.57
+8       297    0            0            0.448     4.38
+9       307    0            -1           0.419     4.17
+10      298    0            -1           0.445     4.38
 ======  =====  ===========  ===========  ========  ==========
 
 The samples share the trim code of the nominal circuit, so their counts spread
-by the untrimmed mismatch of the charge per count (274 to 337, one sigma of
-17.9). Six of the ten samples fall outside the 296 to 314 of the typical
-row at this code. Each part is trimmed at test, which these samples are not,
-and the trim bench checks the trimmed charge of the nominal circuit only. The
-carry errors of -2 have the cause given in section 1.
+by the untrimmed mismatch of the charge per count (297 to 320, one sigma of
+7.6). Two of the ten samples fall outside the 296 to 314 of the typical row
+at this code. Each part is trimmed at test, which these samples are not, and
+the trim bench checks the trimmed charge of the nominal circuit only. Every
+carry error is within its row.
 
 3. Block benches at the crossing corners
 ========================================
 
 The block benches ran once at the corners where process and passives or
 temperature and supply pull apart. They are defined in `flow/crossings.toml`
-and were run on commit f95e7ca with
+and were run on commit 3c5f1e0 with
 `signoff sim flow/crossings.toml levels detector capdac reset --corner
 slow,fast_low_supply,slow_mim_low,fast_mim_high -j 4`. The levels, detector
 and capdac benches use the schematic blocks, and the reset bench the extracted
@@ -97,25 +97,26 @@ Figure                         slow      fast_low_supply  slow_mim_low  fast_mim
 Photodiode bias at 200 nA      50.4 mV   146.3 mV         50.4 mV       146.3 mV
 Reset overdrive                244 mV    328 mV           244 mV        428 mV
 Reset switch on-resistance     1008 ohm  957 ohm          1008 ohm      701 ohm
-Detector trip at 2 nA          530.1 mV  525.6 mV         530.1 mV      529.6 mV
-Detector overshoot rise        19.9 mV   2.0 mV           19.9 mV       2.1 mV
-Detector lag at 200 nA         44.0 ns   4.6 ns           44.0 ns       4.6 ns
+Detector trip at 2 nA          528.3 mV  526.1 mV         528.3 mV      527.7 mV
+Detector overshoot rise        7.2 mV    1.6 mV           7.2 mV        1.6 mV
+Detector lag at 200 nA         16.6 ns   3.8 ns           16.6 ns       4.0 ns
 Capacitance at code 0          92.7 fF   80.3 fF          88.8 fF       84.8 fF
 Capacitance at code 31         386.4 fF  261.2 fF         262.9 fF      384.7 fF
-PULSE width                    4.44 to   3.24 to          4.43 to       3.24 to
-                               5.47 ns   4.08 ns          5.48 ns       4.07 ns
-Shortest re-fire period        17.1 ns   12.9 ns          17.1 ns       12.9 ns
-Injection on INT               -2.1 to   -2.9 to          -2.5 to       -2.4 to
-                               -3.2 mV   -4.1 mV          -3.7 mV       -3.5 mV
+PULSE width                    4.50 to   3.29 to          4.50 to       3.29 to
+                               5.64 ns   4.23 ns          5.64 ns       4.23 ns
+Shortest re-fire period        16.3 ns   12.2 ns          16.3 ns       11.5 ns
+Injection on INT               -2.0 to   -2.8 to          -2.4 to       -2.2 to
+                               -3.0 mV   -3.9 mV          -3.6 mV       -3.4 mV
 =============================  ========  ===============  ============  =============
 
 Every block works at every crossing corner, and the design rules of the
 project (photodiode bias, reset overdrive and on-resistance, PULSE width and
-re-fire period) hold at each. The photodiode bias was taken with the input
-device's schematic of 8 fingers of 5 um. With the 24 fingers of 1.67 um that
-are drawn it is 44.9 mV at slow, below the 50 mV rule (failure note 1.18).
-The reset bench sets its own supply and temperature at each hold point, so
-fast_low_supply repeats fast_mim_high there but for the passives.
+re-fire period) hold at each. The photodiode bias is taken with the input
+device drawn as 8 fingers of 5 um (failure note 1.18). The reset bench sets
+its own supply and temperature at each hold point, so fast_low_supply
+repeats the fast corner there but for the passives. The shortest re-fire
+period, 11.5 ns, is at fast_mim_high. The 2 nA ramp of the detector bench
+fires at 4.34 us of its 4.5 us run at fast_low_supply.
 
 The detector bench first failed at fast_low_supply, where the 2 nA ramp did
 not reach the trip within its 1.6 us run, because the trip sits 4.4 mV lower

@@ -195,18 +195,19 @@ README and in the design notes.
      - medium
      - The channel runs one k = 3 frame with a 4 ns step limit, the supply
        bench averages the counter per PULSE and per CLK period from short
-       windows, and the dark start is a bench of its own. Each bench's time
-       is in the README.
+       windows, and the dark start is a bench of its own. The noise bench
+       finds the trip with a coarse and a fine sweep, the trim-range bench
+       runs both codes on one core, the tester interpolates its search, and
+       the start-up bench steps to 20 uA and 200 uA for 2 us with 50 us at
+       100 nA after each. Each bench's time is in the README.
      - clean-clone CI run
    * - T4
      - Extraction adds wiring to INT, so the trim spare of 5.8% at each end
        on the schematic does not survive the drawn core.
      - high
      - The core was drawn compactly and the unit and base were resized from
-       the extracted trim-range runs. Both spares hold at typical and fast,
-       but at slow the low spare stays short, because the wiring of the trim
-       groups that are off loads INT at code 0. Listed as open with its
-       three attempts.
+       the extracted trim-range runs. The low spare at slow then held once
+       the detector's lag at slow came down (T8).
      - trimrange bench on the extracted core; core bench (q_untrimmed)
    * - T5
      - The first frame after TEST lost two counts, because the photodiode
@@ -227,3 +228,33 @@ README and in the design notes.
      - low
      - The slow ramp starts 15 mV above the trip and the run is 4.5 us.
      - detector bench at the crossing corners (corner runs, section 3)
+   * - T8
+     - On the extracted core the detector's starved node carried 48.6 fF of
+       wiring between the two logic rows, and at slow its delay added about
+       12 fC to every count at 100 nA. The nonlinearity was 20.7% at slow, the
+       charge at code 0 left no low trim spare, and the trimmed charge rose
+       to 86.4 fC at 0 C.
+     - high
+     - The whole detector sits in the first logic row, and its input units
+       and replica are low-threshold devices of the same gate area. The trim
+       spares and the held charge are met at every corner. The nonlinearity
+       is open (design notes, note 1.3).
+     - linearity, trimrange and trim benches
+   * - T9
+     - The tester's runs started with the input node a few mV off its
+       average bias, which settles over about 7 us, so the first periods read
+       up to 1% long and the photodiode read 0.45 fC above TIN.
+     - high
+     - INT is held at mid-swing for the operating point of every charge run,
+       and the two paths agree within 0.05 fC.
+     - trim bench (row q_trimmed)
+   * - T10
+     - The trim groups do not step in binary ratios, because each group's
+       tie node leaves INT when the group is on. Steps of 3.4 fC at codes 12
+       and 16 leave targets that no code reaches within the 1% of the
+       q_trimmed row.
+     - medium
+     - None yet. Each group needs units or a dummy tie node matched to its
+       tie node's load, which moves the array. At typical without mismatch
+       the row is met.
+     - trimrange deck at the group codes (design notes, note 1.21)

@@ -57,9 +57,54 @@ the detector bench.
      - 8.1 mV at typical, 14.7 mV at slow
      - scratch, typical and slow
 
-Attempt 1 is kept. The cause is the weak-inversion current at the trip level,
-which no sizing inside the specified topology raises without loading INT. The
-nonlinearity row stays open at slow with its figure printed.
+Attempt 1 was kept. The cause is the weak-inversion current at the trip
+level, which no sizing inside the specified topology raises without loading
+INT.
+
+On the extracted core the lag was worse. At slow the charge per count rose
+by about 11.6 fC for every 100 nA, a fixed delay of 116 ns a period, and the
+nonlinearity was 20.7% at slow (linearity, run lin_slow of this session). The
+starved node carried 48.6 fF of wiring, because it ran from the input units
+in the first logic row to the inverter chain in the second. Two more attempts
+were made on the drawn core, and two scratch variants of the second were run
+beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Nonlinearity, typical and slow
+     - Run
+   * - 4
+     - The whole detector in the first logic row, so the starved node is a
+       short track (24.0 fF of wiring)
+     - 4.28% and 15.17%
+     - linearity, runs lin2_typical and lin2_slow
+   * - 5
+     - Attempt 4 with low-threshold input units and replica of 2/0.3 um,
+       the same gate area on INT as 4/0.15 um
+     - 2.82% and 5.73%
+     - linearity, run chk_lin of this change
+   * - 5a
+     - Attempt 4 with low-threshold units of 4/0.15 um
+     - 1.72% and 5.36%, supply 12.13 uA at typical
+     - scratch linearity and supply runs
+   * - 5b
+     - Attempt 5a with eight mirror units, so the starved node has twice the
+       current and the trip moves above VBDI
+     - 1.57% and 4.50%, supply 20.37 uA at typical
+     - scratch linearity and supply runs
+
+A wider NMOS in the first inverter, which lowers its threshold, moved the
+figure at slow from 15.17% to 14.99% (scratch run), so the swing of the
+starved node is not what sets the delay. Attempt 5 is kept, because 5a and 5b
+take the supply past its 10 uA row (attempt 5 gives 8.77 uA at typical). The
+scratch runs of 5a and 5b and the runs of attempt 4 were made before the fix
+of note 1.19, which moved the figure at typical from 2.72% to 2.82% for
+attempt 5. At slow the charge per count still rises by about 3.9 fC for
+every 100 nA above 100 nA, a fixed delay of about 39 ns, and the nonlinearity
+row stays open at typical and slow with its figures printed.
 
 1.4 One-shot latch left half set
 --------------------------------
@@ -201,6 +246,29 @@ times: the clean-clone CI of commit 8c34cb2 took 1,912 s, and the start-up
 bench at fast 702 s, both still over their budgets and open. The overload
 steps at 200 uA, not the step limit, set the start-up bench's time.
 
+Each bench was then timed alone at fast, eight at once (signoff sim, run
+timing of this session). The noise bench took 547 s, nearly all of it in the
+DC sweep that finds the detector's trip. Past the trip the one-shot re-fires
+with trig held and has no DC solution, and under the HSPICE compatibility mode
+that the sign-off sets for ngspice every such point ran through gmin stepping.
+A coarse sweep now finds the trip and a fine sweep of 10 mV around it
+resolves it. The figure did not move (ratio 1.2743 at fast) and the bench takes
+7 s (run nz3). The trim-range bench simulated its two codes as two cores in
+one deck. It now runs code 0 and then code 31 on one core of the same sample
+with alterparam, which took 24 s against 57 s at slow and gave 79.21 fC
+against 79.23 fC at code 0 and 137.42 fC against 137.30 fC at code 31 (runs
+tr_new and tr_old, without mismatch). The tester bisected from both ends of
+the code range in seven runs. It now interpolates between the ends of its
+bracket and took four runs at typical (run trim_new, 121 s for all five
+points). The start-up bench ran 285 us, with steps of 2, 20 and 200 uA for
+4 us, each followed by 70 us at 100 nA. The photodiode recovers with a time
+constant of 20 pF over the input device's gm, about 7 us at 100 nA, and every
+stretch at 100 nA settled in 31 us to 34 us at fast (run su_startup). The bench
+now powers up with 50 us at 100 nA and steps to 20 uA and 200 uA for 2 us, each
+followed by 50 us at 100 nA, 154 us in all. It took 329 s at fast and gave the
+same settle_us, 34.11 us, as the version with the 2 uA step (runs su2 and
+su_startup). The dark start runs 115 us and took 114 s at fast.
+
 1.12 Hold-off at fast
 ---------------------
 
@@ -288,8 +356,8 @@ supply and temperature.
 
 The overload period is longest at slow, 70 C, 1.75 V, at 24.6 ns.
 
-1.13 Wiring on INT in the drawn core (open)
---------------------------------------------
+1.13 Wiring on INT in the drawn core
+-------------------------------------
 
 The first drawn core passed DRC and LVS, but its extracted charge per count at
 100 nA and code 16 was 116.9 fC at typical against 81.2 fC on the schematic,
@@ -396,6 +464,14 @@ The figures come from the following runs::
 The configuration build/range/tt_drawn.toml is a copy of the channel's with
 `cells = ["tally_core", "tally_mux"]` and a `[[cell]]` entry that gives the
 layout of tally_core.
+
+The analysis above missed the detector's share. At slow and 0 C its starved
+node's delay added about 12 fC to every count at 100 nA (note 1.3), and with
+the detector redrawn and its inputs on low-threshold devices the code 0
+charge at slow is 61.2 fC to 66.9 fC over the 10 samples. Both spares now hold
+at every corner, 16.4% to 29.9% at the low end and 7.9% to 58.0% at the high
+end over the three corners (trimrange, run chk_tr of this change). The untrimmed charge at code 16
+is 98.0 fC at slow, 0 C, still 2.0 fC above its row (core, run chk_core).
 
 1.14 First frame after TEST
 ---------------------------
@@ -571,8 +647,8 @@ INT is up to 0.53 mV from VRST 1 ns before the switch opens, against 0.28 mV
 before. On the schematics, which carry none of the wiring, the same cell
 gives 1.73 ns to 2.78 ns, so the one-shot is sized for the drawn core only.
 
-1.18 Fingers of the drawn input device (open)
----------------------------------------------
+1.18 Fingers of the drawn input device
+--------------------------------------
 
 The layout script folds every device into fingers of at most 2.4 um to fit
 the logic rows, so the input device is drawn as 24 fingers of 1.67/0.5 um
@@ -584,6 +660,53 @@ device, and the first frame after TEST lost two counts on the extracted core
 (channel, typical, run ch_typ_final of this session), as in note 1.14. The
 schematics of the input device and the dump now give the drawn fingers. With
 them the photodiode bias at 200 nA and slow is 44.9 mV against the 50 mV row
-(levels, run lev_nf24), 5.6 mV below the 50.4 mV of the wide fingers. The fix
-is a taller row for the input device, so it can be drawn with 5 um fingers
-again. It is listed as open.
+(levels, run lev_nf24), 5.6 mV below the 50.4 mV of the wide fingers. The
+layout script now keeps the schematic's fingers for the input device, whose
+row grows to hold 5 um fingers, and the input device and the dump are back at
+8 fingers of 5 um. The bias at 200 nA and slow is 50.44 mV (levels, run lev of
+this change), and the core is 110.3 x 67.9 um.
+
+1.19 Settling of the input node in the charge runs
+--------------------------------------------------
+
+After the detector change of note 1.3 the tester picked code 12 at typical,
+where TIN read 80.50 fC and the photodiode 80.95 fC, above the q_trimmed row
+(trim, run tester_run of this change). Longer runs of the same decks showed
+that neither figure was settled. The operating point held INT at VRST, so the
+input node started a few mV away from its average bias under the ramping INT,
+and it settled with 20 pF (10 pF on TIN) over the input device's gm, about
+7 us. The third to sixth periods read 0.5 fC to 0.8 fC long, and both paths
+settled to 80.11 fC to 80.13 fC after 30 us (scratch 40 us runs at code 12,
+typical). With INT held at mid-swing, 0.64 V, for the operating point the
+first periods read within 0.1 fC of the settled value on both paths (scratch
+20 us runs). Every bench that measures a charge per count or a frame now
+starts that way. The tester then picks code 12 at 80.13 fC through TIN, and
+the photodiode reads 80.18 fC (trim, run tester_run of this change).
+
+1.20 No nonlinearity figure at slow
+-----------------------------------
+
+The linearity run at 500 nA is as long as 8.5 periods of 1.4 times the nominal
+charge per count. At slow the detector's delay adds a fixed time to every
+period, so at 500 nA fewer than the seven edges that the measurement needs
+came in, the run failed, and neither nonlinearity row had a figure at slow
+(CI run of commit 8c34cb2). Each run now allows 100 ns a period on top of the
+charge, and at slow the 500 nA point read 161.3 fC (linearity, run lin_slow
+of this session).
+
+1.21 Steps of the trim array (open)
+-----------------------------------
+
+The groups of the trim array do not step in binary ratios on the extracted
+core. A group that is off holds its tie node on INT, and turning it on adds
+its units and takes that node off INT. At typical the groups add 1.05, 2.66,
+7.46, 12.92 and 25.67 fC, against 1.41, 2.82, 5.65, 11.3 and 22.6 fC for the
+average step of 1.41 fC (trimrange deck at codes 0, 1, 2, 4, 8, 16 and 31,
+typical, without mismatch, run codes of this change). From code 11 to code 12
+the charge rises by 3.36 fC, and from 15 to 16 by about 3.4 fC, so a target
+that falls in such a gap is missed by up to 1.7 fC after trim, against the
+0.8 fC of the q_trimmed row. At the typical corner without mismatch 80 fC
+falls at code 12, 0.13 fC from it, so the row is met, but the trim search
+over mismatch samples will miss it for some of them. A fix needs units or a
+dummy tie node in each group sized to its tie node's load, which moves the
+array. It is listed as open in the design review.

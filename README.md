@@ -29,9 +29,9 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 
 | Cell | Ports | Function |
 |---|---|---|
-| tally_di | in out vbdi vss | common-gate input device, 40/0.5 in 24 fingers |
+| tally_di | in out vbdi vss | common-gate input device, 40/0.5 in 8 fingers |
 | tally_capdac | top trim0..trim4 vdd vss | MIM base and 31 switched units of 2.05 um, 5-bit binary trim |
-| tally_detect | in vref out vdd vss | replica-referenced starved inverter and three inverters, out low when tripped |
+| tally_detect | in vref out vdd vss | replica-referenced starved inverter on low-threshold input units, and three inverters, out low when tripped |
 | tally_reset | trig int vrst vbdi pulse vdd vss | one-shot whose width and hold-off come from one NMOS pull-down and gate-capacitor element, 9/0.5 reset switch, half-size dummy, PULSE driver (vbdi is no longer used inside) |
 | tally_mux | pd tin test vbdi vrst out vdd vss | transmission gates, TIN when TEST is high, photodiode dump to VRST |
 | tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, trim array, detector, reset and local decoupling, drawn |
@@ -46,8 +46,10 @@ identical 3.55 x 3.83 um tiles, each with its MIM on top and its two plate
 switches underneath, in a common-centroid array around the base with a ring of
 dummy tiles. The devices on INT (input device, reset switch beside its dummy,
 and the detector's four input units with its replica in the middle) sit in the
-first logic row under the array, and the one-shot in the second. The core is
-112 x 64 um and passes DRC (KLayout and Magic) and LVS (Magic and netgen).
+first logic row under the array, with the rest of the detector beside them so
+that its starved node stays short, and the one-shot sits in the second row.
+The core is 109 x 69 um and passes DRC (KLayout and Magic) and LVS (Magic and
+netgen).
 
 ![tally_core layout](doc/layout_core.png)
 
