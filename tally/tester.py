@@ -20,11 +20,13 @@ PERIODS = 5
 def pick_code(charge_at, target=TARGET, low=0, high=31):
     """Code whose charge per count is nearest the target.
 
-    charge_at(code) must rise with the code. The target is bracketed between
-    two neighbouring codes by interpolating between the ends of the bracket,
-    which takes four or five runs on a near-linear array. After three steps in
-    a row that do not halve the bracket, the next one bisects it, so a bent
-    array still ends in a few more runs than a binary search. The nearer of the two codes
+    charge_at(code) must rise with the code, but for dips smaller than the
+    average step. The trim groups do not step in binary ratios, and at fast
+    the smallest group takes as much off INT with its tie node as its unit
+    adds. The target is bracketed between two neighbouring codes by
+    interpolating between the ends of the bracket, which takes four or five
+    runs on a near-linear array. After three steps in a row that do not halve
+    the bracket, the next one bisects it. The measured code nearest the target
     wins, and targets outside the range give the end code.
     """
     measured = {}
@@ -41,6 +43,7 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
         return low, measured
     if charge(high) <= target:
         return high, measured
+    step = (charge(high) - charge(low)) / (high - low)
     slow_steps = 0
     while high - low > 1:
         if slow_steps >= 3:
@@ -58,9 +61,9 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
         slow_steps = slow_steps + 1 if 2 * (high - low) > width and slow_steps < 3 else 0
     ordered = sorted(measured.items())
     for (code_a, charge_a), (code_b, charge_b) in zip(ordered, ordered[1:]):
-        if charge_b < charge_a:
+        if charge_a - charge_b > step:
             raise falling(code_a, code_b)
-    best = low if target - charge(low) <= charge(high) - target else high
+    best = min(ordered, key=lambda item: abs(item[1] - target))[0]
     return best, measured
 
 

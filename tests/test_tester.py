@@ -34,6 +34,24 @@ def test_pick_code_bent_array():
     assert len(measured) <= 7
 
 
+def test_pick_code_small_dip():
+    # The smallest group steps down by 0.16 fC from code 18 (79.79 fC) to
+    # code 19 (79.63 fC), as at fast, and 18 is nearer 80 fC than 20 (83.41)
+    points = {0: 58.47, 18: 79.79, 19: 79.63, 20: 83.41, 21: 83.84, 31: 90.54}
+
+    def charge(code):
+        below = max(point for point in points if point <= code)
+        above = min(point for point in points if point >= code)
+        if below == above:
+            return points[code] * 1e-15
+        share = (code - below) / (above - below)
+        return (points[below] + share * (points[above] - points[below])) * 1e-15
+
+    code, measured = pick_code(charge)
+    assert code == 18
+    assert 19 in measured
+
+
 def test_pick_code_ends():
     assert pick_code(linear_charge(81.0, 1.0))[0] == 0
     assert pick_code(linear_charge(40.0, 1.0))[0] == 31
