@@ -269,6 +269,10 @@ followed by 50 us at 100 nA, 154 us in all. It took 329 s at fast and gave the
 same settle_us, 34.11 us, as the version with the 2 uA step (runs su2 and
 su_startup). The dark start runs 115 us and took 114 s at fast.
 
+With these changes the clean-clone CI of commit ea74d7e took 1,125 s on 8
+cores, within its 30 minutes, and its longest single run was the supply bench
+at 411 s. The time of every bench in that run is in the README.
+
 1.12 Hold-off at fast
 ---------------------
 
@@ -468,10 +472,12 @@ layout of tally_core.
 The analysis above missed the detector's share. At slow and 0 C its starved
 node's delay added about 12 fC to every count at 100 nA (note 1.3), and with
 the detector redrawn and its inputs on low-threshold devices the code 0
-charge at slow is 61.2 fC to 66.9 fC over the 10 samples. Both spares now hold
-at every corner, 16.4% to 29.9% at the low end and 7.9% to 58.0% at the high
-end over the three corners (trimrange, run chk_tr of this change). The untrimmed charge at code 16
-is 98.0 fC at slow, 0 C, still 2.0 fC above its row (core, run chk_core).
+charge at slow is 61.2 fC to 66.9 fC over the 10 samples. Both spares now
+hold at every corner, 16.4% to 29.9% at the low end and 7.9% to 58.0% at the
+high end over the three corners (trimrange, run chk_tr of this change). The
+untrimmed charge at code 16 is 98.0 fC at slow, 0 C, still 2.0 fC above its
+row (core, run chk_core). The clean-clone CI of commit ea74d7e gave the same
+figures.
 
 1.14 First frame after TEST
 ---------------------------

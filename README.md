@@ -56,8 +56,8 @@ netgen).
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit 8c34cb2 (1,912 s
-for the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
+that `bash .ci/run` started on a clean clone of commit ea74d7e (1,125 s for
+the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
 bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
 (ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
 says what was simulated: the extracted core with the schematic multiplexer, or
@@ -66,56 +66,54 @@ samples, the span is given.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.64 fC | | | extracted | met |
-| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 78.95 to 83.85 fC | 75.91 to 89.25 fC | 81.01 to 82.63 fC | extracted | missed at slow, open |
-| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 9.2% to 26.3% | -17.7% to 15.9% | 15.9% to 28.7% | extracted | missed at slow, open |
-| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 22.9% to 42.7% | 52.4% to 83.8% | 6.3% to 21.9% | extracted | met |
-| Counts in one k = 3 frame at 100 nA, trim code 10 (channel) | 296 to 314 at typical, 244 to 407 | 306 | 245 | 338 | extracted | met |
+| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.18 fC | | | extracted | met |
+| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 79.99 to 80.55 fC | 79.81 to 81.57 fC | 79.84 to 79.99 fC | extracted | met |
+| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 21.6% to 27.3% | 16.4% to 23.4% | 24.9% to 29.9% | extracted | met |
+| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 24.4% to 34.4% | 44.9% to 58.0% | 7.9% to 15.9% | extracted | met |
+| Counts in one k = 3 frame at 100 nA, trim code 12 (channel) | 296 to 314 at typical, 244 to 407 | 304 | 273 | 334 | extracted | met |
 | Frame count less PULSE edges (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
-| First frame after TEST, carry error (channel) | -1 to 1 | 0 | -1 | 1 | extracted | met |
-| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | | no figure | | extracted | open |
-| Offset at zero input (offset) | -40 pA to 40 pA | | | 16.42 pA | extracted | met |
-| Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.32% | extracted | met |
-| Supply current at 100 nA with the counter (supply) | at most 10 uA | 4.24 uA | | | extracted | met |
-| Power-up and overload recovery to steady period (startup) | at most 100 us | 28.91 us | 27.04 us | 32.76 us | extracted | met |
-| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.27 ns | 14.77 ns | 7.20 ns | extracted | met |
-| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 38.77 us | 35.12 us | 42.63 us | extracted | met |
-| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.27 ns | 14.78 ns | 7.24 ns | extracted | met |
-| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.74 to 4.68 ns | 4.44 to 5.47 ns | 3.24 to 4.08 ns | extracted | met |
-| Shortest re-fire period in overload (reset) | at least 10 ns | 14.69 ns | 17.12 ns | 12.88 ns | extracted | met |
-| Photodiode bias at 200 nA (levels) | at least 50 mV | 84.45 mV | 44.85 mV | 139.9 mV | schematic | missed at slow, open |
+| First frame after TEST, carry error (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
+| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 2.82% | 5.73% | 1.65% | extracted | missed at typical and slow, open |
+| Offset at zero input (offset) | -40 pA to 40 pA | | | 16.25 pA | extracted | met |
+| Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.30% | extracted | met |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | 8.74 uA | | | extracted | met |
+| Power-up and overload recovery to steady period (startup) | at most 100 us | 28.21 us | 26.43 us | 31.40 us | extracted | met |
+| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.44 ns | 13.95 ns | 7.55 ns | extracted | met |
+| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.75 us | 36.93 us | 43.23 us | extracted | met |
+| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.42 ns | 13.96 ns | 7.58 ns | extracted | met |
+| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.80 to 4.83 ns | 4.50 to 5.64 ns | 3.29 to 4.23 ns | extracted | met |
+| Shortest re-fire period in overload (reset) | at least 10 ns | 13.93 ns | 16.32 ns | 12.22 ns | extracted | met |
+| Photodiode bias at 200 nA (levels) | at least 50 mV | 90.57 mV | 50.44 mV | 146.28 mV | schematic | met |
 | Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
 | Reset switch on-resistance (levels) | at most 1190 ohm | 781 ohm | 1008 ohm | 701 ohm | schematic | met |
-| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 1.19 | 1.06 | 1.27 | schematic | unmet |
-| Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 90.92 fC | 113.28 fC | 81.13 fC | extracted | missed at slow, open |
+| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.86 | 0.81 | 0.93 | schematic | unmet |
+| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.64% | 14.56% | 4.65% | extracted | unmet |
+| Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 86.66 fC | 97.98 fC | 78.10 fC | extracted | missed at slow, open |
 
-The nonlinearity run at slow gave no figure: at 500 nA its detector lag
-leaves fewer than four whole periods in the run (linearity). The stretch row
-of nonlinearity from 1 nA to 500 nA has no figure for the same reason. The
-trim code that the tester picks at 27 C and 1.8 V on the extracted core is 10
-at typical. The model, the logic bench and the counter's flow are not built
-yet, and their rows are open in `signoff/pending` with every other part of
-the specification that is not built.
+The trim code that the tester picks at 27 C and 1.8 V on the extracted core is
+12 at typical, 8 at slow and 18 at fast. The model, the logic bench and the
+counter's flow are not built yet, and their rows are open in `signoff/pending`
+with every other part of the specification that is not built.
 
 The following table gives the longest single run of each bench in that CI
-run, from the run folder's start to its last output, with eight runs in
-parallel.
+run, from the run folder's first file to its last output, with eight runs in
+parallel, and the sum over its runs.
 
-| Bench | Runs | Longest run |
-|---|---|---|
-| startup | 3 | 702 s (fast), over the 10 minutes of a single run |
-| supply | 1 | 479 s |
-| channel | 3 | 451 s |
-| noise | 3 | 349 s |
-| linearity | 3 | 260 s |
-| trim | 13 | 226 s |
-| reset | 3 | 213 s |
-| startup_dark | 3 | 165 s |
-| trimrange | 30 | 114 s |
-| offset, levels | 1 and 3 | under 2 s |
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| supply | 1 | 411 s | 411 s |
+| channel | 3 | 388 s (fast) | 1,090 s |
+| startup | 3 | 342 s (fast) | 905 s |
+| linearity | 3 | 232 s (fast) | 675 s |
+| reset | 3 | 181 s (fast) | 534 s |
+| trim | 13 | 173 s (typical) | 1,373 s |
+| startup_dark | 3 | 116 s (fast) | 299 s |
+| trimrange | 30 | 43 s | 1,052 s |
+| noise | 3 | 10 s | 28 s |
+| offset, levels | 1 and 3 | under 2 s | under 2 s |
 
-The specification check took 1,611 s and the planted fault about 4 minutes,
-so the whole CI run is over its 30 minutes (see the design notes, note 1.11).
+The specification check took 888 s, the planted fault 214 s, and the
+configuration of the drawn core 18 s.
 
 ## 4. Use
 
