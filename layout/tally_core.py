@@ -654,7 +654,7 @@ for group in range(5):
     row1.place(trim["xmsink%db" % group])
     row1.place(trim["xmsink%dc" % group])
 
-# Row 2: the detector's inverter chain and the one-shot
+# Row 2: the one-shot
 row2 = Row(0.3)
 mims2 = []
 if {device["name"].lower() for device in detect} != set(inputs + chain):

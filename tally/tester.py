@@ -36,9 +36,6 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
             measured[code] = charge_at(code)
         return measured[code]
 
-    def falling(code_a, code_b):
-        return MeasurementError(f"charge falls from code {code_a} to code {code_b}")
-
     if charge(low) >= target:
         return low, measured
     if charge(high) <= target:
@@ -46,11 +43,10 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
     step = (charge(high) - charge(low)) / (high - low)
     slow_steps = 0
     while high - low > 1:
-        if slow_steps >= 3:
+        bisect = slow_steps >= 3
+        if bisect:
             middle = (low + high) // 2
         else:
-            if charge(high) <= charge(low):
-                raise falling(low, high)
             guess = low + (target - charge(low)) / (charge(high) - charge(low)) * (high - low)
             middle = min(high - 1, max(low + 1, int(round(guess))))
         width = high - low
@@ -58,11 +54,11 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
             low = middle
         else:
             high = middle
-        slow_steps = slow_steps + 1 if 2 * (high - low) > width and slow_steps < 3 else 0
+        slow_steps = 0 if bisect or 2 * (high - low) <= width else slow_steps + 1
     ordered = sorted(measured.items())
     for (code_a, charge_a), (code_b, charge_b) in zip(ordered, ordered[1:]):
         if charge_a - charge_b > step:
-            raise falling(code_a, code_b)
+            raise MeasurementError(f"charge falls from code {code_a} to code {code_b}")
     best = min(ordered, key=lambda item: abs(item[1] - target))[0]
     return best, measured
 
