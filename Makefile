@@ -11,10 +11,13 @@ CORE_GDS   := build/layout/tally_core.gds
 PYTHON_EXE ?= python3
 
 include flow/counter.mk
+include flow/model.mk
+include flow/logic.mk
+include flow/datasheet.mk
 
 .PHONY: all typ corners mismatch tester test pytest signoff layout drc lvs pex model datasheet
 
-all: counter-synth counter-cosim build/synth/kit_cells.spice
+all: counter-synth counter-cosim model-build logic-build build/synth/kit_cells.spice
 
 # The supply bench reaches the kit's cell netlists through this include,
 # because a deck cannot expand PDK_ROOT.
@@ -55,7 +58,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: counter-synth counter-cosim build/synth/kit_cells.spice $(CORE_GDS)
+signoff: counter-synth counter-cosim model-build logic-build build/synth/kit_cells.spice $(CORE_GDS)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -82,8 +85,26 @@ pex: $(CORE_GDS)
 	signoff extract $(CORE) tally_core
 
 # ------------------------------------------------------------------------------
-# Not built yet
+# Model
 # ------------------------------------------------------------------------------
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# The model bench at the three corners, with its 1 nA to 1 uA curve, then over
+# ten fixed-seed mismatch samples, each trimmed by the model and by the tester,
+# and the logic bench's frames at k = 3 to 8. Outside CI.
+model: model-build logic-build
+	mkdir -p build/model
+	signoff sim $(CONFIG) model --corner typical,slow,fast -j 3 \
+	  --out build/model/corners > build/model/corners.log 2>&1; \
+	  status=$$?; cat build/model/corners.log; [ $$status -eq 0 ] || exit $$status
+	signoff sim $(CONFIG) model --corner typical --samples 10 -j $(CORES) \
+	  --out build/model/mismatch > build/model/mismatch.log 2>&1; \
+	  status=$$?; cat build/model/mismatch.log; [ $$status -eq 0 ] || exit $$status
+	python3 -m tally.logic
+	grep '^frame k=' build/logic/logic_bench.log > build/model/frames.txt
+	@echo "frames of the logic bench in build/model/frames.txt"
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Tables and plots of doc/datasheet.rst from the last signoff run and make
+# model, whose runs DATASHEET_RUN and DATASHEET_MODEL_RUN must name
+datasheet: datasheet-generate

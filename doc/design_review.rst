@@ -60,7 +60,7 @@ run that covers it.
        re-fire while trig stays asserted, 22-bit Gray count. The shortest
        period in overload on the extracted core is 12.9 ns at fast.
      - reset bench with 200 uA into IN (row refire_period); logic bench at
-       k = 8 (not built yet)
+       k = 8 up to 200 uA, past 2^22 edges (row logic_bench)
    * - R5
      - At slow the reset overdrive is 0.21 V and the photodiode bias at 200 nA
        is 0.03 V, so the levels fail.
@@ -84,7 +84,8 @@ run that covers it.
      - medium
      - Capture by the first synchroniser flop at the frame edge, baseline
        after reset, no FRAME before a whole frame.
-     - channel bench (count_error); logic bench (not built yet)
+     - channel bench (count_error); logic bench with releases at random
+       phases and rate steps at frame edges (row logic_bench)
    * - R8
      - The supply bench left out the counter, so the figure read 6% to 12%
        low.
@@ -259,4 +260,16 @@ README and in the design notes.
        the row is met. At fast the smallest group steps the charge down by
        0.16 fC, so the tester accepts dips smaller than the average step and
        takes the measured code nearest 80 fC.
-     - trimrange deck at the group codes (design notes, note 1.21)
+     - trimrange deck at the group codes (design notes, note 1.21); the
+       model's capacitance at all 32 codes, which also shows that the groups
+       do not add up (note 1.22), and its trim at each corner (row
+       model_trim)
+   * - T11
+     - The offset bench's zero-input DC run does not converge at typical or
+       slow and prints tens of nA with no error. The offset row is judged at
+       fast only, so no row used those figures, but the model first took its
+       leakage from them and read 27% low at slow.
+     - medium
+     - The model's leakage run holds INT with 1 nA on the photodiode, takes
+       the probe off and refuses a run whose points disagree.
+     - model bench at every corner (design notes, note 1.23)

@@ -725,3 +725,65 @@ of commit e713b1c, 1,087 s, SIGNOFF FAIL). The tester now refuses only a fall
 larger than the average step of the array, and picks the measured code nearest
 the target, code 18 at 79.90 fC through the photodiode (trim, run trim_fast2
 of this change).
+
+1.22 Capacitance and trip of the model
+--------------------------------------
+
+The first model took the capacitance of each code as the sum of its groups,
+each measured alone, and the fire level as INT where trig fell on each ramp.
+It read 1.2% below the transistors at typical (model bench, signoff sim at
+typical, first run of this session). Two causes were found on the extracted
+core with a 500 nA ramp at code 12 (scratch runs in a copy of the typical run
+folder):
+
+* The groups do not add up. Code 12 holds 333.5 fF against 338.9 fF for codes
+  4 and 8 less code 0, and code 20 holds 393.9 fF against 395.9 fF. Group 0
+  adds nothing at codes 15, 23 and 31 at typical.
+* The capacitance on INT rises near the trip, from 336 fF between 0.62 V and
+  0.58 V to 358 fF between 0.555 V and 0.54 V and 382 fF to 437 fF in the last
+  10 mV, because the detector's input units switch there.
+
+With the capacitance of each code measured alone but the fire level still
+read as a voltage, the model read 1.3% high, because that charge near the
+trip was missed (second run). The model now takes the capacitance of all 32
+codes from the ramp between 0.72 V and 0.58 V, and the fire level as the
+charge that each detector ramp took from 0.58 V to the fall of trig, on the
+capacitance at code 16. It agrees with the transistors within -0.22% at
+typical, 0.03% at slow and -0.10% at fast (model bench, signoff sim at the
+three corners, runs model_typ and model_sf of this session).
+
+1.23 Leakage of INT at DC
+-------------------------
+
+The model first took its leakage from the offset bench's deck. Its zero-input
+run does not converge at typical or slow (gmin and source stepping fail) and
+prints currents of tens of nA with no error, so the model at slow read 27%
+low (model bench at slow, first run). The offset row is judged at fast only,
+where that run converges, so no row had used those figures. The model's
+leakage run now holds INT at five points across its swing with 1 nA on the
+photodiode, takes the 1 nA off, and refuses a run whose five currents differ
+by more than 1% of the probe. With gmin and abstol at 1e-14 it converges at
+every corner and gives 0.41 pA at typical, 0.23 pA at slow and 16.47 pA at
+fast, against 16.25 pA from the offset bench at fast (scratch runs in the
+model bench's folders).
+
+1.24 Sign of the photodiode shunt in the model
+----------------------------------------------
+
+The model's curve first took the bench photodiode's 10 Gohm shunt off the
+current into the input, so at 1 nA it read 78.5 fC against 72.3 fC on the
+transistors (model bench at typical, run model_typ). The shunt draws from the
+photodiode node as the photocurrent does, so the input device carries both
+and the shunt shortens the period. It is now added, and at 1 nA the model
+reads 74.98 fC (make model, run of this change). At 100 nA the shunt is
+30 pA and moves the charge by 0.03%.
+
+1.25 Wrap of the Gray count in the logic bench
+----------------------------------------------
+
+The logic bench checks that the 22-bit Gray count wraps during its overload
+frames. With the model's hold-off taken from the extracted core (18.4 ns at
+typical) in place of the first estimate of 13.5 ns, the overload frames held
+too few PULSE edges to pass 2^22 and the bench failed its own coverage check
+(logic bench, make logic-build of this change). The bench now holds its last
+overload current for up to 16 more frames until the count has wrapped.

@@ -63,6 +63,34 @@ def pick_code(charge_at, target=TARGET, low=0, high=31):
     return best, measured
 
 
+def pick_code_near(charge_at, start, target=TARGET, low=0, high=31):
+    """Code nearest the target, searched from a guess one code at a time.
+
+    The search walks up from the guess while the charge stays at or below the
+    target, or down while it stays above, so a good guess takes two runs. The
+    measured code nearest the target wins, as in pick_code, and the two give
+    the same code on an array whose charge rises with the code.
+    """
+    measured = {}
+
+    def charge(code):
+        if code not in measured:
+            measured[code] = charge_at(code)
+        return measured[code]
+
+    code = min(high, max(low, int(start)))
+    if charge(code) <= target:
+        while code < high and charge(code) <= target:
+            code += 1
+            charge(code)
+    else:
+        while code > low and charge(code) > target:
+            code -= 1
+            charge(code)
+    best = min(sorted(measured.items()), key=lambda item: abs(item[1] - target))[0]
+    return best, measured
+
+
 def charge_per_count(folder, header, netlist, code, vdd, name, test, ipd, itest=CURRENT):
     """Run the channel and return the current times the mean PULSE period."""
     current = itest if test else ipd
@@ -78,11 +106,17 @@ def charge_per_count(folder, header, netlist, code, vdd, name, test, ipd, itest=
     return current * period
 
 
-def search(folder, netlist, trim_header, ipd):
-    """Trim search at the trim point, with ipd on the photodiode."""
-    return pick_code(lambda code: charge_per_count(
-        folder, trim_header, netlist, code, TRIM_VDD, f"search_pd{ipd * 1e9:.0f}n_code{code}",
-        test=True, ipd=ipd))
+def search(folder, netlist, trim_header, ipd, guess=None):
+    """Trim search at the trim point, with ipd on the photodiode.
+
+    With a guess, the search starts from that code.
+    """
+    def charge_at(code):
+        return charge_per_count(folder, trim_header, netlist, code, TRIM_VDD,
+                                f"search_pd{ipd * 1e9:.0f}n_code{code}", test=True, ipd=ipd)
+    if guess is None:
+        return pick_code(charge_at)
+    return pick_code_near(charge_at, guess)
 
 
 def trim_inputs(folder):

@@ -6,7 +6,7 @@
 import pytest
 
 from tally import MeasurementError, spice
-from tally.tester import pick_code
+from tally.tester import pick_code, pick_code_near
 
 
 def linear_charge(base, step):
@@ -104,3 +104,29 @@ def test_trim_inputs_missing_netlist_fails(tmp_path, monkeypatch):
     from tally.tester import trim_inputs
     with pytest.raises(MeasurementError):
         trim_inputs(tmp_path)
+
+
+def test_pick_code_near_agrees():
+    # On a rising array the walk from any guess ends at the code that the
+    # bracketing search picks.
+    charge = linear_charge(70.0, 1.3)
+    expected, _ = pick_code(charge)
+    for guess in (0, 5, 8, 9, 20, 31):
+        code, _ = pick_code_near(charge, guess)
+        assert code == expected
+
+
+def test_pick_code_near_runs():
+    # A guess one code off takes two or three runs
+    code, measured = pick_code_near(linear_charge(70.0, 1.3), 7)
+    assert code == 8
+    assert sorted(measured) == [7, 8]
+    code, measured = pick_code_near(linear_charge(70.0, 1.3), 10)
+    assert code == 8
+    assert sorted(measured) == [7, 8, 9, 10]
+
+
+def test_pick_code_near_ends():
+    # Targets outside the range give the end codes, from either side
+    assert pick_code_near(linear_charge(85.0, 1.0), 12)[0] == 0
+    assert pick_code_near(linear_charge(20.0, 1.0), 12)[0] == 31

@@ -37,6 +37,7 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 | tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, trim array, detector, reset and local decoupling, drawn |
 | tally_afe | pd tin test vbdi vrst trim0..trim4 pulse vdd vss | core and multiplexer |
 | tally_counter | clk rst_n pulse k[3:0] count[15:0] frame ovf | 22-bit Gray count of PULSE, frame capture and difference |
+| tally_model | i_in trim[4:0] pulse | real-number model of the core in Verilator, its parameters from block runs on the extracted core |
 
 ## 2. Layout
 
@@ -140,21 +141,38 @@ configuration in `signoff/`. The project needs the `signoff` command, which
 judges what the project has built against the locked limits. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the list of open items in `signoff/pending`, each with its
-reason. `make model` and `make datasheet` print that they are not built yet
-and exit non-zero.
+reason.
+
+`make model` runs the model bench outside CI: at the three corners, with the
+model's curve from 1 nA to 1 uA, then over ten fixed-seed mismatch samples,
+each trimmed by the model and by the tester, and the logic bench's frames at
+k = 3 to 8 (`build/model/`). `make datasheet` regenerates the tables and
+plots of the datasheet (`doc/generated/`, `doc/plots/`) from the last
+`signoff run` and `make model`, and needs both runs named, for example
+`make datasheet DATASHEET_RUN="clean-clone CI of abc1234"
+DATASHEET_MODEL_RUN="make model on abc1234"`.
+
+The model (`model/tally_model.sv`) is built by `make model-build`, the
+counter's logic bench (`benches/tally_logic_bench.sv`, Verilator) and reset
+test (`benches/tally_counter_reset.sv`, Icarus) by `make logic-build`. The
+counter's flow is one script, `flow/tally_counter_flow.sh`, which runs the
+kit's stock OpenROAD flow under `FLOW_HOME` on `flow/tally_counter/` and
+times the routed counter at the slow and fast Liberty corners.
 
 ## 5. Tools
 
 ngspice 45 with the sky130A models from `libs.tech/combined`, Icarus Verilog
-for the counter in d_cosim, Yosys with the sky130_fd_sc_hd cells for the
-counter's gate netlist, KLayout's Python module for the layout script, Magic
-and netgen for extraction and LVS, and Python 3.11 with NumPy and pytest for
-the measurement scripts in `tally/`. Every package the specification names is
-served on this machine.
+for the counter in d_cosim and for its reset test, Verilator 5 for the model
+and the logic bench, Yosys with the sky130_fd_sc_hd cells for the counter's
+gate netlist, OpenROAD-flow-scripts and OpenSTA for the counter's flow,
+KLayout's Python module for the layout script, Magic and netgen for
+extraction and LVS, and Python 3.11 with NumPy and pytest for the measurement
+scripts in `tally/`, and Matplotlib for the datasheet's plots. Every package
+the specification names is served on this machine.
 
 ## 6. Documents
 
-The design review findings (design review, sections 2 to 4), the design
-failures with the attempts on the rows still open (design notes, section 1)
-and the runs over corners, mismatch and crossing corners (corner runs) are in
-`doc/`.
+The datasheet, the design review findings (design review, sections 2 to 4),
+the design failures with the attempts on the rows still open (design notes,
+section 1) and the runs over corners, mismatch and crossing corners (corner
+runs) are in `doc/`.
