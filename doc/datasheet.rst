@@ -194,8 +194,8 @@ the PULSE period at trial codes and picks the measured code whose charge per
 count is nearest 80 fC. The trim groups do not step in binary ratios on the
 extracted core, and the largest steps (code 7 to 8, and code 11 to 12) are
 about 5% of 80 fC, so some parts can miss the 1% after trim (design notes,
-notes 1.21 and 1.22). The model's trim over mismatch samples in section 9
-shows how many.
+notes 1.21 and 1.22). Over ten mismatch samples at typical, four miss it
+(section 9).
 
 .. include:: generated/trim_codes.rst
 
@@ -298,6 +298,12 @@ the three corners with the model's 1 nA to 1 uA curve, then over ten
 fixed-seed mismatch samples, and the logic bench's frames.
 
 .. include:: generated/model.rst
+
+In the logic bench the model runs at code 16 with its typical parameters,
+where its charge per count is 86.69 fC. Its frames at 100 nA hold 281 or 282
+counts at k = 3 and 9,011 or 9,012 at k = 8, against 281.6 and 9,011.7 from
+the model's period, and every frame from k = 3 to 8 matches the PULSE edges
+that the bench counted (make model on commit e88f803).
 
 10. Noise
 =========

@@ -257,7 +257,8 @@ README and in the design notes.
      - medium
      - None yet. Each group needs units or a dummy tie node matched to its
        tie node's load, which moves the array. At typical without mismatch
-       the row is met. At fast the smallest group steps the charge down by
+       the row is met, but four of ten mismatch samples miss 1% after trim
+       (make model, design notes, note 1.21). At fast the smallest group steps the charge down by
        0.16 fC, so the tester accepts dips smaller than the average step and
        takes the measured code nearest 80 fC.
      - trimrange deck at the group codes (design notes, note 1.21); the

@@ -717,6 +717,15 @@ over mismatch samples will miss it for some of them. A fix needs units or a
 dummy tie node in each group sized to its tie node's load, which moves the
 array. It is listed as open in the design review.
 
+The model's trim over ten fixed-seed mismatch samples at typical shows it.
+The model's code is nearest 80 fC within -2.59% to 2.12%, and four samples
+miss 1%. The tester picks the same code as the model on nine samples, and the
+transistors at the tester's code read 78.00 fC to 80.44 fC through the
+photodiode, four of them below 79.2 fC (make model on commit e88f803). The
+largest steps of the extracted array are from code 7 to 8 (+5.1% in
+capacitance) and from code 11 to 12 (+4.7%), which the model's capacitance
+at every code shows (note 1.22).
+
 At fast the smallest group takes more off INT with its tie node than its unit
 adds. Code 18 read 79.79 fC and code 19 79.63 fC at fast, 0 C, 1.75 V, and the
 tester, which refused any fall of the charge with the code, gave no figure

@@ -57,7 +57,7 @@ netgen).
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit ea74d7e (1,125 s for
+that `bash .ci/run` started on a clean clone of commit e88f803 (1,566 s for
 the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
 bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
 (ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
@@ -90,11 +90,21 @@ samples, the span is given.
 | Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.86 | 0.81 | 0.93 | schematic | unmet |
 | Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.64% | 14.56% | 4.65% | extracted | unmet |
 | Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 86.66 fC | 97.98 fC | 78.10 fC | extracted | missed at slow, open |
+| Model against transistors at 100 nA, tester's code (model) | -2% to 2% | -0.24% | 0.01% | -0.14% | model against extracted | met |
+| Model at its own trim code at 27 C and 1.8 V, against 80 fC (model) | -1% to 1% | -0.02% | 0.36% | -0.27% | model | met |
+| Failures of the logic bench around the model (logic) | 0 | 0 | | | RTL | met |
+| Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
+| Routing, DRC and antenna violations of the counter (flow) | 0 | 0 | | | routed gates | met |
+| Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate (flow) | at least 0 ns | 1.23 ns | | | routed gates | met |
+| Worst hold slack, same corners (flow) | at least 0 ns | 0.17 ns | | | routed gates | met |
 
 The trim code that the tester picks at 27 C and 1.8 V on the extracted core is
-12 at typical, 8 at slow and 18 at fast. The model, the logic bench and the
-counter's flow are not built yet, and their rows are open in `signoff/pending`
-with every other part of the specification that is not built.
+12 at typical, 8 at slow and 18 at fast. The rows of the logic bench and the
+flow are judged once, at the corners that the bench itself runs. Over ten
+fixed-seed mismatch samples at typical the model agrees with the transistors
+within -0.41% to -0.09%, but four samples miss 1% after trim, because the
+trim array steps by up to 5% (`make model` on commit e88f803, design notes,
+note 1.21). The datasheet in `doc/` gives every row with its plots.
 
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
@@ -102,19 +112,24 @@ parallel, and the sum over its runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| supply | 1 | 411 s | 411 s |
-| channel | 3 | 388 s (fast) | 1,090 s |
-| startup | 3 | 342 s (fast) | 905 s |
-| linearity | 3 | 232 s (fast) | 675 s |
-| reset | 3 | 181 s (fast) | 534 s |
-| trim | 13 | 173 s (typical) | 1,373 s |
-| startup_dark | 3 | 116 s (fast) | 299 s |
-| trimrange | 30 | 43 s | 1,052 s |
+| supply | 1 | 497 s | 497 s |
+| channel | 3 | 447 s (fast) | 1,254 s |
+| startup | 3 | 402 s (fast) | 1,053 s |
+| model | 3 | 289 s (fast) | 697 s |
+| linearity | 3 | 270 s (fast) | 767 s |
+| reset | 3 | 204 s (typical) | 589 s |
+| flow | 1 | 167 s | 167 s |
+| trim | 13 | 163 s (typical) | 1,308 s |
+| startup_dark | 3 | 124 s (fast) | 360 s |
+| trimrange | 30 | 36 s | 941 s |
 | noise | 3 | 10 s | 28 s |
+| logic | 1 | 5 s | 5 s |
 | offset, levels | 1 and 3 | under 2 s | under 2 s |
 
-The specification check took 888 s, the planted fault 214 s, and the
-configuration of the drawn core 18 s.
+The specification check took 1,061 s, the three planted faults 461 s, and the
+configuration of the drawn core 20 s. The longest runs of the faults are the
+model bench at fast with half the trim capacitance (278 s) and the reset
+bench at fast with the short hold-off (224 s).
 
 ## 4. Use
 
