@@ -102,11 +102,12 @@ def ramp_capacitance(time, value, current, levels=CAP_LEVELS):
 
 def capacitance_run(folder, header, netlist):
     """Capacitance on INT at each code of CAP_CODES, in farads."""
-    tstop = 0.2 * 500e-15 / CAP_CURRENT
+    # Room for 600 fF, above code 31 at slow with MIM high (514 fF)
+    tstop = 0.2 * 600e-15 / CAP_CURRENT
     control = ["save v(xcore.int)"]
     for code in CAP_CODES:
         control += [f"alterparam trim_code={code}", "reset",
-                    f"tran 0.05n {tstop:.4g} 0 0.2n",
+                    f"tran 0.05n {tstop:.4g} 0 1n",
                     "set wr_singlescale", "set wr_vecnames",
                     f"wrdata capacitance_code{code}.dat v(xcore.int)", "destroy all"]
     # INT starts above VRST, so the first level is passed on a steady ramp.

@@ -14,7 +14,7 @@ from tally import MeasurementError, blocks, linearity, post, tester
 
 MODEL_RUN = blocks.ROOT / "build" / "model" / "run" / "tally_model_run"
 
-# Bench photodiode shunt, which the channel run has and the model's input lacks
+# Bench photodiode shunt, carried by the input device with the photocurrent
 R_SHUNT = 10e9
 
 CURVE_NA = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)

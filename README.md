@@ -129,7 +129,10 @@ parallel, and the sum over its runs.
 The specification check took 1,061 s, the three planted faults 461 s, and the
 configuration of the drawn core 20 s. The longest runs of the faults are the
 model bench at fast with half the trim capacitance (278 s) and the reset
-bench at fast with the short hold-off (224 s).
+bench at fast with the short hold-off (224 s). After that run the capacitance runs
+of the model bench were given a 1 ns step limit, which halves their time
+(5.3 s against 11.2 s for five codes at typical, scratch run) and moves no
+capacitance by more than 0.01%.
 
 ## 4. Use
 
