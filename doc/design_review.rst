@@ -274,3 +274,12 @@ README and in the design notes.
      - The model's leakage run holds INT with 1 nA on the photodiode, takes
        the probe off and refuses a run whose points disagree.
      - model bench at every corner (design notes, note 1.23)
+   * - T12
+     - ngspice draws a mismatch sample's values in the order of the devices.
+       The model's block runs placed the core alone and the channel runs
+       placed the multiplexer first, so the two saw different samples and
+       disagreed by up to 5.6%.
+     - medium
+     - Every block run places the multiplexer ahead of the core, off the
+       signal path.
+     - make model over ten mismatch samples (design notes, note 1.26)

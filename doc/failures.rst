@@ -741,13 +741,13 @@ of this change).
 The first model took the capacitance of each code as the sum of its groups,
 each measured alone, and the fire level as INT where trig fell on each ramp.
 It read 1.2% below the transistors at typical (model bench, signoff sim at
-typical, first run of this session). Two causes were found on the extracted
+typical, first run of this change). Two causes were found on the extracted
 core with a 500 nA ramp at code 12 (scratch runs in a copy of the typical run
 folder):
 
 * The groups do not add up. Code 12 holds 333.5 fF against 338.9 fF for codes
   4 and 8 less code 0, and code 20 holds 393.9 fF against 395.9 fF. Group 0
-  adds nothing at codes 15, 23 and 31 at typical.
+  takes up to 1.5 fF off at codes 15, 23 and 31 at typical.
 * The capacitance on INT rises near the trip, from 336 fF between 0.62 V and
   0.58 V to 358 fF between 0.555 V and 0.54 V and 382 fF to 437 fF in the last
   10 mV, because the detector's input units switch there.
@@ -759,7 +759,8 @@ codes from the ramp between 0.72 V and 0.58 V, and the fire level as the
 charge that each detector ramp took from 0.58 V to the fall of trig, on the
 capacitance at code 16. It agrees with the transistors within -0.22% at
 typical, 0.03% at slow and -0.10% at fast (model bench, signoff sim at the
-three corners, runs model_typ and model_sf of this session).
+three corners, third run of this change), and within -0.24%, 0.02% and
+-0.13% in make model on commit e88f803.
 
 1.23 Leakage of INT at DC
 -------------------------
@@ -781,10 +782,10 @@ model bench's folders).
 
 The model's curve first took the bench photodiode's 10 Gohm shunt off the
 current into the input, so at 1 nA it read 78.5 fC against 72.3 fC on the
-transistors (model bench at typical, run model_typ). The shunt draws from the
+transistors (model bench at typical, second run of this change). The shunt draws from the
 photodiode node as the photocurrent does, so the input device carries both
 and the shunt shortens the period. It is now added, and at 1 nA the model
-reads 74.98 fC (make model, run of this change). At 100 nA the shunt is
+reads 74.98 fC (make model on commit e88f803). At 100 nA the shunt is
 30 pA and moves the charge by 0.03%.
 
 1.25 Wrap of the Gray count in the logic bench
@@ -796,3 +797,15 @@ typical) in place of the first estimate of 13.5 ns, the overload frames held
 too few PULSE edges to pass 2^22 and the bench failed its own coverage check
 (logic bench, make logic-build of this change). The bench now holds its last
 overload current for up to 16 more frames until the count has wrapped.
+
+1.26 Mismatch draws of the block runs
+-------------------------------------
+
+The model bench's block runs each place the core alone, while the channel
+runs place the multiplexer ahead of it. ngspice draws a mismatch sample's
+values in the order of the devices, so the core of the block runs drew the
+values that the multiplexer drew in the channel runs, and over ten mismatch
+samples the model disagreed with the transistors by -2.80% to 5.57% (make
+model on the first version of this change). Every block run now places the
+multiplexer ahead of the core, off the signal path, and the disagreement is
+-0.41% to -0.09% (make model on commit e88f803).

@@ -57,7 +57,7 @@ netgen).
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit e88f803 (1,566 s for
+that `bash .ci/run` started on a clean clone of commit f966b2f (1,413 s for
 the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
 bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
 (ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
@@ -90,7 +90,7 @@ samples, the span is given.
 | Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.86 | 0.81 | 0.93 | schematic | unmet |
 | Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.64% | 14.56% | 4.65% | extracted | unmet |
 | Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 86.66 fC | 97.98 fC | 78.10 fC | extracted | missed at slow, open |
-| Model against transistors at 100 nA, tester's code (model) | -2% to 2% | -0.24% | 0.01% | -0.14% | model against extracted | met |
+| Model against transistors at 100 nA, tester's code (model) | -2% to 2% | -0.24% | 0.00% | -0.14% | model against extracted | met |
 | Model at its own trim code at 27 C and 1.8 V, against 80 fC (model) | -1% to 1% | -0.02% | 0.36% | -0.27% | model | met |
 | Failures of the logic bench around the model (logic) | 0 | 0 | | | RTL | met |
 | Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
@@ -103,8 +103,8 @@ The trim code that the tester picks at 27 C and 1.8 V on the extracted core is
 flow are judged once, at the corners that the bench itself runs. Over ten
 fixed-seed mismatch samples at typical the model agrees with the transistors
 within -0.41% to -0.09%, but four samples miss 1% after trim, because the
-trim array steps by up to 5% (`make model` on commit e88f803, design notes,
-note 1.21). The datasheet in `doc/` gives every row with its plots.
+trim array steps by up to 5% (`make model` on commit e88f803, before the step
+limit of its capacitance runs changed, design notes, note 1.21). The datasheet in `doc/` gives every row with its plots.
 
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
@@ -112,27 +112,27 @@ parallel, and the sum over its runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| supply | 1 | 497 s | 497 s |
-| channel | 3 | 447 s (fast) | 1,254 s |
-| startup | 3 | 402 s (fast) | 1,053 s |
-| model | 3 | 289 s (fast) | 697 s |
-| linearity | 3 | 270 s (fast) | 767 s |
-| reset | 3 | 204 s (typical) | 589 s |
-| flow | 1 | 167 s | 167 s |
-| trim | 13 | 163 s (typical) | 1,308 s |
-| startup_dark | 3 | 124 s (fast) | 360 s |
-| trimrange | 30 | 36 s | 941 s |
-| noise | 3 | 10 s | 28 s |
+| supply | 1 | 425 s | 425 s |
+| channel | 3 | 397 s (fast) | 1,145 s |
+| startup | 3 | 349 s (fast) | 925 s |
+| linearity | 3 | 241 s (fast) | 688 s |
+| model | 3 | 203 s (fast) | 501 s |
+| reset | 3 | 177 s (fast) | 519 s |
+| trim | 13 | 165 s (typical) | 1,262 s |
+| flow | 1 | 143 s | 143 s |
+| startup_dark | 3 | 114 s (fast) | 314 s |
+| trimrange | 30 | 35 s | 890 s |
+| noise | 3 | 9 s | 25 s |
 | logic | 1 | 5 s | 5 s |
 | offset, levels | 1 and 3 | under 2 s | under 2 s |
 
-The specification check took 1,061 s, the three planted faults 461 s, and the
-configuration of the drawn core 20 s. The longest runs of the faults are the
-model bench at fast with half the trim capacitance (278 s) and the reset
-bench at fast with the short hold-off (224 s). After that run the capacitance runs
-of the model bench were given a 1 ns step limit, which halves their time
-(5.3 s against 11.2 s for five codes at typical, scratch run) and moves no
-capacitance by more than 0.01%.
+The specification check took 956 s, the three planted faults 415 s, and the
+configuration of the drawn core 19 s. The longest runs of the faults are the
+model bench at fast with half the trim capacitance (229 s) and the reset
+bench at fast with the short hold-off (213 s). The capacitance runs of the
+model bench take a 1 ns step limit, which halves their time against a 0.2 ns
+limit (5.3 s against 11.2 s for five codes at typical, scratch run) and moves
+no capacitance by more than 0.01%.
 
 ## 4. Use
 
