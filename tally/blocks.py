@@ -128,9 +128,10 @@ def capacitance_run(folder, header, netlist):
 def ramp_figures(time, v_int, v_trig, v_pulse, vdd, reference=CAP_LEVELS[1]):
     """Trip, PULSE and restart of the first reset of a ramp.
 
-    Returns INT where trig falls through half the supply, the time INT took to
-    get there from the reference level, the delay from there to PULSE rising,
-    the PULSE width, and INT on its new ramp drawn back to PULSE falling.
+    Returns when trig falls through half the supply, INT at that time, the
+    time INT took to get there from the reference level, the delay from there
+    to PULSE rising, the PULSE width, and INT on its new ramp drawn back to
+    PULSE falling.
     """
     trig = edges.find_edges(time, v_trig, vdd)
     if trig.falling.size == 0:
@@ -153,7 +154,8 @@ def ramp_figures(time, v_int, v_trig, v_pulse, vdd, reference=CAP_LEVELS[1]):
     t_reference = crossing_time(time, v_int, reference)
     if t_reference >= t_trig:
         raise MeasurementError(f"trig falls before INT reaches {reference:g} V")
-    return {"v_trig": float(np.interp(t_trig, time, v_int)), "t_ramp": t_trig - t_reference,
+    return {"t_trig": t_trig, "v_trig": float(np.interp(t_trig, time, v_int)),
+            "t_ramp": t_trig - t_reference,
             "delay": t_rise - t_trig,
             "width": t_fall - t_rise, "v_start": float(v_start)}
 
@@ -188,8 +190,7 @@ def ramp_run(folder, header, netlist, vdd, c_reference):
         figures["current"] = current
         figures["rate"] = current / c_reference
         figures["v_fire"] = CAP_LEVELS[1] - current * figures["t_ramp"] / c_reference
-        figures["v_in"] = float(np.interp(crossing_time(data["time"], data["v(xcore.trig)"],
-                                                        vdd / 2), data["time"], data["v(in)"]))
+        figures["v_in"] = float(np.interp(figures["t_trig"], data["time"], data["v(in)"]))
         result.append(figures)
     return result
 

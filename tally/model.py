@@ -125,12 +125,7 @@ def block_parameters(folder, header, netlist, vdd):
         writer = csv.writer(handle)
         writer.writerow(["name", "value"])
         writer.writerows(sorted(params.items()))
-    return params, ramps, capacitance, holdoff, leakage
-
-
-def at_trim_point():
-    return (abs(post.env_float("SIGNOFF_TEMP") - tester.TRIM_TEMP) < 0.01
-            and abs(post.env_float("SIGNOFF_VDD") - tester.TRIM_VDD) < 1e-6)
+    return params, ramps
 
 
 @post.guarded
@@ -143,14 +138,14 @@ def main(argv=None):
     vdd = post.env_float("SIGNOFF_VDD")
 
     # Block runs at this point, and at the trim point of this process
-    params, ramps, capacitance, holdoff, leakage = block_parameters(folder, header, netlist, vdd)
-    if at_trim_point():
+    params, ramps = block_parameters(folder, header, netlist, vdd)
+    if tester.at_trim_point():
         trim_params, trim_ramps = params, ramps
     else:
         trim_folder = folder / "trim_point"
         trim_folder.mkdir(exist_ok=True)
-        trim_params, trim_ramps, *_ = block_parameters(trim_folder, trim_header, netlist,
-                                                       tester.TRIM_VDD)
+        trim_params, trim_ramps = block_parameters(trim_folder, trim_header, netlist,
+                                                   tester.TRIM_VDD)
 
     # The model's own trim at the trim point seeds the tester's search.
     model_trim_code, model_trim_charge = model_code(
@@ -181,13 +176,13 @@ def main(argv=None):
                ("trim_error_pct", 100.0 * (model_trim_charge - tester.TARGET) / tester.TARGET),
                ("nl_pct", nl_pct)]
     figures += [(f"q_{nano}n_fc", curve[nano] * 1e15) for nano in CURVE_NA]
-    figures += [(f"c_code{code_}_ff", capacitance[code_] * 1e15) for code_ in (0, 12, 16, 31)]
+    figures += [(f"c_code{code_}_ff", params[f"c_code{code_}"] * 1e15) for code_ in (0, 12, 16, 31)]
     figures += [("v_trip_mv", params["v_trip"] * 1e3)]
     figures += [(f"overshoot{k}_mv", params[f"overshoot{k}"] * 1e3) for k in (1, 2, 3)]
     figures += [(f"dead{k}_ns", (params[f"delay{k}"] + params[f"width{k}"]) * 1e9)
                 for k in range(4)]
-    figures += [("q_inj_fc", params["q_inj"] * 1e15), ("i_leak_pa", leakage * 1e12),
-                ("holdoff_ns", holdoff * 1e9)]
+    figures += [("q_inj_fc", params["q_inj"] * 1e15), ("i_leak_pa", params["i_leak"] * 1e12),
+                ("holdoff_ns", params["t_holdoff"] * 1e9)]
     return figures
 
 

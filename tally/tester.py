@@ -119,6 +119,12 @@ def search(folder, netlist, trim_header, ipd, guess=None):
     return pick_code_near(charge_at, guess)
 
 
+def at_trim_point():
+    """True when this run's temperature and supply are those of the trim."""
+    return (abs(post.env_float("SIGNOFF_TEMP") - TRIM_TEMP) < 0.01
+            and abs(post.env_float("SIGNOFF_VDD") - TRIM_VDD) < 1e-6)
+
+
 def trim_inputs(folder):
     """Header, netlist and a trim-point copy of the header for a command bench.
 
@@ -149,9 +155,7 @@ def main(argv=None):
     code, measured = search(folder, netlist, trim_header, 0.0)
     figures = [("code", code), ("search_q_fc", measured[code] * 1e15)]
     # The repeat depends on the process alone, so it runs once, at the trim point.
-    at_trim_point = (abs(post.env_float("SIGNOFF_TEMP") - TRIM_TEMP) < 0.01
-                     and abs(vdd - TRIM_VDD) < 1e-6)
-    if arguments.pd_check and at_trim_point:
+    if arguments.pd_check and at_trim_point():
         code_lit, _ = search(folder, netlist, trim_header, 200e-9)
         figures.append(("code_pd200", code_lit))
 

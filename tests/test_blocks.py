@@ -70,6 +70,7 @@ def one_reset(t_trig=100e-9, delay=2e-9, width=4e-9, slope=1e6, v_start=0.752):
 
 def test_ramp_figures_known():
     figures = blocks.ramp_figures(*one_reset(), VDD)
+    assert figures["t_trig"] == pytest.approx(100e-9, abs=0.02e-9)
     assert figures["v_trig"] == pytest.approx(0.62 - 1e6 * 100e-9, abs=2e-5)
     # INT passes 0.58 V at 40 ns
     assert figures["t_ramp"] == pytest.approx(60e-9, abs=0.02e-9)
