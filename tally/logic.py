@@ -122,12 +122,11 @@ def binary(folder, name):
 
 
 def out_dir():
-    text = os.environ.get("SIGNOFF_DIR")
-    folder = Path(text) if text else BUILD
-    if text and not folder.is_dir():
-        raise MeasurementError(f"run folder {folder} does not exist")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
+    """Return signoff's run folder, or build/logic when run by make outside signoff."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return post.run_dir(None)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    return BUILD
 
 
 @post.guarded

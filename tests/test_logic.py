@@ -119,3 +119,12 @@ def test_main_missing_binary_fails(build, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "missing" in captured.err
+
+
+def test_main_missing_run_folder_fails(build, capsys, tmp_path, monkeypatch):
+    arguments = build()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "gone"))
+    assert logic.main(arguments) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "does not exist" in captured.err

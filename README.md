@@ -57,7 +57,7 @@ netgen).
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit f966b2f (1,413 s for
+that `bash .ci/run` started on a clean clone of commit 54fdd35 (1,641 s for
 the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
 bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
 (ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
@@ -103,8 +103,8 @@ The trim code that the tester picks at 27 C and 1.8 V on the extracted core is
 flow are judged once, at the corners that the bench itself runs. Over ten
 fixed-seed mismatch samples at typical the model agrees with the transistors
 within -0.41% to -0.09%, but four samples miss 1% after trim, because the
-trim array steps by up to 5% (`make model` on commit e88f803, before the step
-limit of its capacitance runs changed, design notes, note 1.21). The datasheet in `doc/` gives every row with its plots.
+trim array steps by up to 5% (`make model` on commit 54fdd35, design notes,
+note 1.21). The datasheet in `doc/` gives every row with its plots.
 
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
@@ -112,24 +112,28 @@ parallel, and the sum over its runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| supply | 1 | 425 s | 425 s |
-| channel | 3 | 397 s (fast) | 1,145 s |
-| startup | 3 | 349 s (fast) | 925 s |
-| linearity | 3 | 241 s (fast) | 688 s |
-| model | 3 | 203 s (fast) | 501 s |
-| reset | 3 | 177 s (fast) | 519 s |
-| trim | 13 | 165 s (typical) | 1,262 s |
-| flow | 1 | 143 s | 143 s |
-| startup_dark | 3 | 114 s (fast) | 314 s |
-| trimrange | 30 | 35 s | 890 s |
-| noise | 3 | 9 s | 25 s |
-| logic | 1 | 5 s | 5 s |
+| supply | 1 | 455 s | 455 s |
+| channel | 3 | 448 s (fast) | 1,237 s |
+| startup | 3 | 421 s (fast) | 1,081 s |
+| model | 3 | 257 s (fast) | 611 s |
+| linearity | 3 | 257 s (slow) | 750 s |
+| trim | 13 | 205 s (typical) | 1,587 s |
+| reset | 3 | 204 s (typical) | 598 s |
+| flow | 1 | 171 s | 171 s |
+| startup_dark | 3 | 132 s (fast) | 365 s |
+| trimrange | 30 | 40 s | 959 s |
+| noise | 3 | 10 s | 26 s |
+| logic | 1 | 6 s | 6 s |
 | offset, levels | 1 and 3 | under 2 s | under 2 s |
 
-The specification check took 956 s, the three planted faults 415 s, and the
-configuration of the drawn core 19 s. The longest runs of the faults are the
-model bench at fast with half the trim capacitance (229 s) and the reset
-bench at fast with the short hold-off (213 s). The capacitance runs of the
+The specification check took 1,088 s, the three planted faults 497 s, and the
+configuration of the drawn core 22 s. The longest runs of the faults are the
+model bench at fast with half the trim capacitance (283 s) and the reset
+bench at typical with the short hold-off (260 s). By the times of their run
+folders, each fault's corners ran two at a time, so the faults took about two
+of their runs end to end. The clean-clone CI of commit f966b2f gave the same figures in 1,413 s
+in an earlier session; in the run of 54fdd35 the longest run of each bench
+took 7% to 27% longer, on the same circuits and benches. The capacitance runs of the
 model bench take a 1 ns step limit, which halves their time against a 0.2 ns
 limit (5.3 s against 11.2 s for five codes at typical, scratch run) and moves
 no capacitance by more than 0.01%.
