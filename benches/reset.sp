@@ -58,7 +58,10 @@ foreach point 0 1 2 3 4
   alterparam iint=100n
   reset
   option temp=$&temperature
-  tran 0.02n 2.2u 0 0.1n
+  * The ramps take the 1 ns limit and the edges take the steps that the
+  * truncation error asks for: against a 0.1 ns limit the widths moved by
+  * 0.01 ns at most and the run took 100 s against 222 s (scratch run, typical).
+  tran 0.02n 2.2u 0 1n
 
   * Second reset pulse of the run
   * A failed measure keeps its old value, so each starts from an impossible one.

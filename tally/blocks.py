@@ -100,16 +100,29 @@ def ramp_capacitance(time, value, current, levels=CAP_LEVELS):
     return current * (t_low - t_high) / (high - low)
 
 
-def capacitance_run(folder, header, netlist):
+def trim_alters(code, vdd):
+    """ngspice lines that set the bench's trim sources to a code, in place.
+
+    The sources are those of tally_trim in the core deck. alter keeps the
+    loaded circuit, where alterparam needs a reset that expands the netlist
+    again: the 32 codes took 35 s against 51 s, with the same capacitances to
+    1e-8 (scratch runs at typical).
+    """
+    if not 0 <= code <= 31 or int(code) != code:
+        raise MeasurementError(f"trim code {code} is not 0 to 31")
+    return [f"alter v.xtrim.v{bit} dc={vdd * ((int(code) >> bit) & 1):g}" for bit in range(5)]
+
+
+def capacitance_run(folder, header, netlist, vdd):
     """Capacitance on INT at each code of CAP_CODES, in farads."""
     # Room for 600 fF, above code 31 at slow with MIM high (514 fF)
     tstop = 0.2 * 600e-15 / CAP_CURRENT
     control = ["save v(xcore.int)"]
     for code in CAP_CODES:
-        control += [f"alterparam trim_code={code}", "reset",
-                    f"tran 0.05n {tstop:.4g} 0 1n",
-                    "set wr_singlescale", "set wr_vecnames",
-                    f"wrdata capacitance_code{code}.dat v(xcore.int)", "destroy all"]
+        control += trim_alters(code, vdd) + [
+            f"tran 0.05n {tstop:.4g} 0 1n",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata capacitance_code{code}.dat v(xcore.int)", "destroy all"]
     # INT starts above VRST, so the first level is passed on a steady ramp.
     deck = core_deck(header, netlist, "capacitance on INT at each code",
                      f"Iin in 0 {CAP_CURRENT:g}", CAP_CODES[0], "\n".join(control), start=0.76)
@@ -171,7 +184,10 @@ def ramp_run(folder, header, netlist, vdd, c_reference):
     control = ["save v(xcore.int) v(xcore.trig) v(pulse) v(in)"]
     for current in RAMP_CURRENTS:
         tstop = 0.2 * c_reference / current + 150e-9
-        tmax = min(2e-9, 0.5e-3 * c_reference / current)
+        # 0.5 mV a step, at most 20 ns: at 2 nA, limits of 5, 10 and 20 ns
+        # against 2 ns moved the ramp's time to the trip by less than 0.005%,
+        # and 20 ns took 3 s against 25 s (scratch runs at typical).
+        tmax = min(20e-9, 0.5e-3 * c_reference / current)
         name = f"ramp_{current * 1e9:g}n"
         control += [f"alterparam ramp_current={current:g}", "reset",
                     f"tran 0.02n {tstop:.4g} 0 {tmax:.3g}",

@@ -116,7 +116,7 @@ def model_code(params, current, photocurrent):
 
 def block_parameters(folder, header, netlist, vdd):
     """Block runs in folder, and the model parameters from them."""
-    capacitance = blocks.capacitance_run(folder, header, netlist)
+    capacitance = blocks.capacitance_run(folder, header, netlist, vdd)
     ramps = blocks.ramp_run(folder, header, netlist, vdd, capacitance[blocks.REFERENCE_CODE])
     holdoff = blocks.overload_run(folder, header, netlist, vdd)
     leakage = blocks.leakage_run(folder, header, netlist)

@@ -227,3 +227,20 @@ def test_charge_from_output():
 def test_charge_from_output_bad(text):
     with pytest.raises(MeasurementError):
         model.charge_from_output(text)
+
+
+# Trim sources set in place
+
+def test_trim_alters_known_answer():
+    # Code 5 is bits 0 and 2; code 16 is bit 4 alone, so a reversed order shows.
+    assert blocks.trim_alters(5, 1.8) == [
+        "alter v.xtrim.v0 dc=1.8", "alter v.xtrim.v1 dc=0", "alter v.xtrim.v2 dc=1.8",
+        "alter v.xtrim.v3 dc=0", "alter v.xtrim.v4 dc=0"]
+    assert blocks.trim_alters(16, 1.75)[4] == "alter v.xtrim.v4 dc=1.75"
+    assert blocks.trim_alters(16, 1.75)[0] == "alter v.xtrim.v0 dc=0"
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.5])
+def test_trim_alters_bad_code_fails(code):
+    with pytest.raises(MeasurementError, match="not 0 to 31"):
+        blocks.trim_alters(code, 1.8)
