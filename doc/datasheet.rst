@@ -303,7 +303,7 @@ In the logic bench the model runs at code 16 with its typical parameters,
 where its charge per count is 86.69 fC. Its frames at 100 nA hold 281 or 282
 counts at k = 3 and 9,011 or 9,012 at k = 8, against 281.6 and 9,011.7 from
 the model's period, and every frame from k = 3 to 8 matches the PULSE edges
-that the bench counted (make model on commit 54fdd35).
+that the bench counted (make model on commit f46e3a2).
 
 10. Noise
 =========

@@ -200,7 +200,11 @@ README and in the design notes.
        finds the trip with a coarse and a fine sweep, the trim-range bench
        runs both codes on one core, the tester interpolates its search, and
        the start-up bench steps to 20 uA and 200 uA for 2 us with 50 us at
-       100 nA after each. Each bench's time is in the README.
+       100 nA after each. When the runs grew slower on a later machine
+       (1,822 s), the reset bench's 100 nA runs took a 1 ns step limit and
+       the model's block runs set the trim code in place and ramp at up to
+       20 ns a step (design notes, note 1.27). Each bench's time is in the
+       README.
      - clean-clone CI run
    * - T4
      - Extraction adds wiring to INT, so the trim spare of 5.8% at each end

@@ -1,6 +1,6 @@
-==========================
+===========================
 twilight-tally design notes
-==========================
+===========================
 
 1. Design failures
 ==================
@@ -809,3 +809,38 @@ samples the model disagreed with the transistors by -2.80% to 5.57% (make
 model on the first version of this change). Every block run now places the
 multiplexer ahead of the core, off the signal path, and the disagreement is
 -0.41% to -0.09% (make model on commit e88f803).
+
+1.27 Run time of CI on a slower machine
+---------------------------------------
+
+With the same benches, the clean-clone CI took 1,413 s on commit f966b2f in
+an earlier session, then 1,641 s on commit 54fdd35 and 1,822 s on commit
+1bd855c in this one, over the 30 minutes. The longest run of each bench was
+7% to 27% longer than in the first of these, on the same circuits. The same
+deck of the model's capacitance runs took 35 s with one other run beside it
+and 45 s with four others (scratch runs), so runs in parallel slow each other
+down on this machine.
+
+The planted faults run after the specification, each with its corners two at
+a time, so their time is about two runs of the reset bench (the short
+hold-off) or of the model bench (the half-size units). Three runs were made
+shorter, with the figures they moved (scratch runs at typical):
+
+* The reset bench's 100 nA runs take a 1 ns step limit in place of 0.1 ns,
+  and the edges take the steps that the truncation error asks for. The PULSE
+  widths moved by 0.01 ns at most, and the bench took 100 s against 222 s.
+  The overload runs keep 0.1 ns: with 0.25 or 0.5 ns they took 94 s and 95 s
+  against 100 s, because their edges set the steps.
+* The model's capacitance runs set the trim sources with alter, which keeps
+  the loaded circuit, where alterparam needs a reset that expands the
+  netlist again. The 32 codes took 35 s against 51 s, and every capacitance
+  was the same to 1e-8.
+* The model's ramps take 0.5 mV a step up to 20 ns, where the limit was
+  2 ns. At 2 nA the run took 3 s against 25 s, and the time to the trip
+  moved by less than 0.005%. The overshoot at 20 nA moved from 2.401 to
+  2.384 mV, and the model's charge per count by 0.01% at most.
+
+The clean-clone CI of commit f46e3a2 took 1,394 s: the specification 970 s
+and the faults 371 s, against 1,256 s and 509 s in the run of 1bd855c. The
+model rows moved by 0.01 points at most (model_agreement -0.25%, 0.01% and
+-0.15% at typical, slow and fast).

@@ -57,7 +57,7 @@ netgen).
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit 54fdd35 (1,641 s for
+that `bash .ci/run` started on a clean clone of commit f46e3a2 (1,394 s for
 the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
 bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
 (ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
@@ -82,7 +82,7 @@ samples, the span is given.
 | Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.44 ns | 13.95 ns | 7.55 ns | extracted | met |
 | Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.75 us | 36.93 us | 43.23 us | extracted | met |
 | Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.42 ns | 13.96 ns | 7.58 ns | extracted | met |
-| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.80 to 4.83 ns | 4.50 to 5.64 ns | 3.29 to 4.23 ns | extracted | met |
+| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.80 to 4.83 ns | 4.50 to 5.64 ns | 3.29 to 4.22 ns | extracted | met |
 | Shortest re-fire period in overload (reset) | at least 10 ns | 13.93 ns | 16.32 ns | 12.22 ns | extracted | met |
 | Photodiode bias at 200 nA (levels) | at least 50 mV | 90.57 mV | 50.44 mV | 146.28 mV | schematic | met |
 | Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
@@ -90,8 +90,8 @@ samples, the span is given.
 | Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.86 | 0.81 | 0.93 | schematic | unmet |
 | Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.64% | 14.56% | 4.65% | extracted | unmet |
 | Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 86.66 fC | 97.98 fC | 78.10 fC | extracted | missed at slow, open |
-| Model against transistors at 100 nA, tester's code (model) | -2% to 2% | -0.24% | 0.00% | -0.14% | model against extracted | met |
-| Model at its own trim code at 27 C and 1.8 V, against 80 fC (model) | -1% to 1% | -0.02% | 0.36% | -0.27% | model | met |
+| Model against transistors at 100 nA, tester's code (model) | -2% to 2% | -0.25% | 0.01% | -0.15% | model against extracted | met |
+| Model at its own trim code at 27 C and 1.8 V, against 80 fC (model) | -1% to 1% | -0.03% | 0.35% | -0.27% | model | met |
 | Failures of the logic bench around the model (logic) | 0 | 0 | | | RTL | met |
 | Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
 | Routing, DRC and antenna violations of the counter (flow) | 0 | 0 | | | routed gates | met |
@@ -102,8 +102,8 @@ The trim code that the tester picks at 27 C and 1.8 V on the extracted core is
 12 at typical, 8 at slow and 18 at fast. The rows of the logic bench and the
 flow are judged once, at the corners that the bench itself runs. Over ten
 fixed-seed mismatch samples at typical the model agrees with the transistors
-within -0.41% to -0.09%, but four samples miss 1% after trim, because the
-trim array steps by up to 5% (`make model` on commit 54fdd35, design notes,
+within -0.42% to -0.09%, but four samples miss 1% after trim, because the
+trim array steps by up to 5% (`make model` on commit f46e3a2, design notes,
 note 1.21). The datasheet in `doc/` gives every row with its plots.
 
 The following table gives the longest single run of each bench in that CI
@@ -112,29 +112,30 @@ parallel, and the sum over its runs.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| supply | 1 | 455 s | 455 s |
-| channel | 3 | 448 s (fast) | 1,237 s |
-| startup | 3 | 421 s (fast) | 1,081 s |
-| model | 3 | 257 s (fast) | 611 s |
-| linearity | 3 | 257 s (slow) | 750 s |
-| trim | 13 | 205 s (typical) | 1,587 s |
-| reset | 3 | 204 s (typical) | 598 s |
-| flow | 1 | 171 s | 171 s |
-| startup_dark | 3 | 132 s (fast) | 365 s |
-| trimrange | 30 | 40 s | 959 s |
-| noise | 3 | 10 s | 26 s |
-| logic | 1 | 6 s | 6 s |
+| supply | 1 | 485 s | 485 s |
+| channel | 3 | 437 s (fast) | 1,247 s |
+| startup | 3 | 408 s (fast) | 1,095 s |
+| linearity | 3 | 267 s (fast) | 772 s |
+| model | 3 | 214 s (fast) | 486 s |
+| trim | 13 | 190 s (typical) | 1,480 s |
+| flow | 1 | 179 s | 179 s |
+| startup_dark | 3 | 137 s (fast) | 380 s |
+| reset | 3 | 104 s (fast) | 292 s |
+| trimrange | 30 | 37 s | 925 s |
+| noise | 3 | 11 s | 31 s |
+| logic | 1 | 5 s | 5 s |
 | offset, levels | 1 and 3 | under 2 s | under 2 s |
 
-The specification check took 1,088 s, the three planted faults 497 s, and the
-configuration of the drawn core 22 s. The longest runs of the faults are the
-model bench at fast with half the trim capacitance (283 s) and the reset
-bench at typical with the short hold-off (260 s). By the times of their run
+The specification check took 970 s, the three planted faults 371 s, and the
+configuration of the drawn core 25 s. The longest runs of the faults are the
+model bench at fast with half the trim capacitance (217 s) and the reset
+bench at fast with the short hold-off (130 s). By the times of their run
 folders, each fault's corners ran two at a time, so the faults took about two
-of their runs end to end. The clean-clone CI of commit f966b2f gave the same figures in 1,413 s
-in an earlier session; in the run of 54fdd35 the longest run of each bench
-took 7% to 27% longer, on the same circuits and benches. The capacitance runs of the
-model bench take a 1 ns step limit, which halves their time against a 0.2 ns
+of their runs end to end. With the same benches, the clean-clone CI took
+1,413 s on commit f966b2f in an earlier session, and 1,641 s on commit 54fdd35
+and 1,822 s, over the 30 minutes, on commit 1bd855c in this one; the reset
+bench's 100 nA runs and the model's block runs were then made shorter (design
+notes, note 1.27). The capacitance runs of the model bench take a 1 ns step limit, which halves their time against a 0.2 ns
 limit (5.3 s against 11.2 s for five codes at typical, scratch run) and moves
 no capacitance by more than 0.01%.
 
