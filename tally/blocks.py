@@ -36,20 +36,19 @@ V_RST = 0.75
 
 
 def core_deck(header, netlist, title, body, code, control, start=RAMP_START):
-    """Core with its pin sources, the input left to the caller.
+    """Core with its pin sources at a trim code, the input left to the caller.
 
-    The trim code is the parameter trim_code, so alterparam can step it.
+    trim_alters steps the code in place.
     """
     return f"""* {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/benches/tally_bench.inc
 .option method=gear trtol=1
-.param trim_code={int(code)}
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
-Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={{trim_code}}
+Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={spice.check_code(code)}
 {body}
 
 * The multiplexer is not in the path. It is placed ahead of the core as in the
@@ -108,9 +107,8 @@ def trim_alters(code, vdd):
     again: the 32 codes took 35 s against 51 s, with the same capacitances to
     1e-8 (scratch runs at typical).
     """
-    if not 0 <= code <= 31 or int(code) != code:
-        raise MeasurementError(f"trim code {code} is not 0 to 31")
-    return [f"alter v.xtrim.v{bit} dc={vdd * ((int(code) >> bit) & 1):g}" for bit in range(5)]
+    code = spice.check_code(code)
+    return [f"alter v.xtrim.v{bit} dc={vdd * ((code >> bit) & 1):g}" for bit in range(5)]
 
 
 def capacitance_run(folder, header, netlist, vdd):

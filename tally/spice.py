@@ -27,6 +27,13 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
+def check_code(code):
+    """The trim code as an int, failing unless it is a whole number from 0 to 31."""
+    if not 0 <= code <= 31 or int(code) != code:
+        raise MeasurementError(f"trim code {code} is not 0 to 31")
+    return int(code)
+
+
 def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
                  itest=100e-9):
     """Whole channel with the bench photodiode, tester and pin sources.
@@ -34,8 +41,7 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
     With test high the tester current reaches INT through TIN and the
     photodiode is steered to its dump. PULSE is written to wave.
     """
-    if not 0 <= code <= 31 or int(code) != code:
-        raise MeasurementError(f"trim code {code} is not 0 to 31")
+    code = check_code(code)
     # About 500 steps a period keeps the charge per count within 0.1% at any current.
     current = itest if test else ipd
     tmax = 80e-15 / max(current, 1e-12) / 500
@@ -48,7 +54,7 @@ def channel_deck(header, netlist, wave, code, tstop, test=False, ipd=100e-9,
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
-Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={int(code)}
+Xtrim   trim0 trim1 trim2 trim3 trim4 0 tally_trim code={code}
 Xpd     pd 0 tally_photodiode iph={ipd:g}
 {tester}
 Vtest   test_src 0 {{vdd*{int(bool(test))}}}
