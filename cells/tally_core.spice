@@ -12,7 +12,7 @@
 .subckt tally_core in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd vss
 
 Xdi     in   int  vbdi vss  tally_di
-Xcapdac int  trim0 trim1 trim2 trim3 trim4 vdd vss tally_capdac
+Xcapdac int  vrst trim0 trim1 trim2 trim3 trim4 vdd vss tally_capdac
 Xdetect int  vbdi trig vdd  vss tally_detect
 Xreset  trig int  vrst vbdi pulse vdd vss tally_reset
 

@@ -313,10 +313,10 @@ named = {cell: {device["name"].lower(): device for device in devices}
 # Trim array
 # ==============================================================================
 # Each tile holds a unit MIM with its two plate switches under it. The pitch is
-# set by the MIM rules: 1.34 um from a capm to any other plate, with the plate's
-# via2 tab on its upper edge.
+# set by the MIM rules (1.34 um from a capm to any other plate, with the plate's
+# via2 tab on its upper edge) and in height by the two switch bands.
 CAP = trim["xcunit0_0"]["params"]["w"]
-TX, TY = CAP + 1.50, CAP + 1.78
+TX, TY = CAP + 1.50, max(CAP + 1.78, 3.83)
 CX, CY = (TX - CAP) / 2, 0.75
 XD = TX / 2                 # switch column, plate riser and tab
 BANDS = (0.85, 2.14)        # switch bands of a tile row, one group each
@@ -324,16 +324,20 @@ TAB_Y = CY + CAP + 0.25
 STRAP = 0.3                 # half width of the INT straps on met4
 EXIT_Y = -0.6               # trunks change from met2 to met1 here
 
-# Inner rows, top first; B is the base. Groups 1 to 4 are point-symmetric about
-# the centre, group 0 is mirrored by a dummy, and no row holds more than two
-# groups, one to a band.
+# Inner rows, top first; B is the base. Units and dummies alternate, so every
+# unit's plate sees dummies on its four sides and never the plate of another
+# unit, whose state would change what it adds. Groups 1 to 4 are
+# point-symmetric about the centre, group 0 is mirrored by a dummy, and no row
+# holds more than two groups, one to a band.
 PLAN = [
-    "44444444",
-    "D332233D",
-    "1DBBBBD0",
-    "DDBBBBD1",
-    "D332233D",
-    "44444444",
+    "4D4D4D4D4D",
+    "D4D3D4D3D4",
+    "DD3D2D3D2D",
+    "D1DBBBBDD0",
+    "DDDBBBBD1D",
+    "D2D3D2D3DD",
+    "4D3D4D3D4D",
+    "D4D4D4D4D4",
 ]
 ROWS, COLUMNS = len(PLAN) + 2, len(PLAN[0]) + 2
 CENTRE = COLUMNS * TX / 2
@@ -372,22 +376,26 @@ for row in range(ROWS):
     for band, group in enumerate(groups):
         bands[row, group] = band
 
-# Nets of each group, from its first unit
+# Nets of each group, from its first unit. Every unit's sink switch goes to
+# VRST and its tie switch to INT, so no band holds a node of its own.
 nets = {}
 for group in range(5):
     sink = trim["xmsink%d_0" % group]["nodes"]
     tie = trim["xmtie%d_0" % group]["nodes"]
     nets[group] = {"sink": sink[2], "trim": sink[1], "tie": tie[2], "trim_n": tie[1]}
+SINK = nets[0]["sink"]
+TIE = nets[0]["tie"]
+if any(nets[group]["sink"] != SINK or nets[group]["tie"] != TIE for group in range(5)):
+    sys.exit("trim groups do not share their sink and tie nets")
 
-# Trunks: sink and gate nets leave on the left, the tie nodes in the middle
-# under the base, so that every tie node stays short.
-left = [nets[group]["sink"] for group in range(5)]
+# Trunks: VRST and the gate nets leave on the left, INT in the middle under
+# the base.
+left = [SINK]
 for group in range(5):
     left += [nets[group]["trim"], nets[group]["trim_n"]]
 left.append("vss")
 trunk_x = {net: -0.6 - k * 0.5 for k, net in enumerate(left)}
-for group in range(5):
-    trunk_x[nets[group]["tie"]] = CENTRE + (group - 2) * 0.56
+trunk_x[TIE] = CENTRE
 trunk_y = {}
 
 
@@ -412,7 +420,7 @@ def unit_tile(x0, y0, band):
         contact(x, base + step)
     rect("met1", x - 0.16, base + 0.285, x + 0.16, base + 0.575)
     square("via1", x, base + 0.43, 0.075)
-    rect("met2", x - 0.13, base + 0.27, x + 0.13, y0 + TAB_Y)
+    rect("met2", x - 0.13, min(base + 0.27, y0 + TAB_Y), x + 0.13, max(base + 0.59, y0 + TAB_Y))
     rect("met2", x - 0.145, y0 + TAB_Y - 0.185, x + 0.145, y0 + TAB_Y + 0.185)
     square("via2", x, y0 + TAB_Y, 0.1)
 
@@ -420,21 +428,26 @@ def unit_tile(x0, y0, band):
     rect("met3", x0 + CX - 0.14, y0 + CY - 0.14, x0 + CX + CAP + 0.14, y0 + CY + CAP + 0.14)
     rect("met3", x - 0.165, y0 + CY + CAP, x + 0.165, y0 + TAB_Y + 0.165)
     middle = y0 + CY + CAP / 2
-    for k in range(4):
-        square("via3", x + (k - 1.5) * 0.4, middle, 0.1)
+    vias = int((CAP - 0.48) / 0.4 + 1e-6) + 1
+    for k in range(vias):
+        square("via3", x + (k - (vias - 1) / 2) * 0.4, middle, 0.1)
     rect("met4", x0, middle - STRAP, x0 + TX, middle + STRAP)
 
 
 def dummy_tile(x0, y0):
-    """Both plates on VSS: via2 down to the tap rail, via3 up from the tab."""
+    """Both plates on INT: via3 up from the tab, and the strap over the top.
+
+    A unit's plate couples to its neighbours. With INT on both plates of every
+    dummy, each unit sees the same load whatever the code, and a dummy holds no
+    charge of its own.
+    """
     x = x0 + XD
     mim(x0 + CX, y0 + CY, x0 + CX + CAP, y0 + CY + CAP)
     rect("met3", x - 0.185, y0 + CY + CAP, x + 0.75, y0 + CY + CAP + 0.43)
-    square("via2", x, y0 + TAB_Y, 0.1)
     square("via3", x + 0.45, y0 + CY + CAP + 0.24, 0.1)
     rect("met4", x + 0.285, y0 + CY + CAP - 0.1, x + 0.615, y0 + CY + CAP + 0.405)
-    rect("met2", x - 0.145, y0 + 0.045, x + 0.145, y0 + TAB_Y + 0.185)
-    square("via1", x, y0 + 0.205, 0.075)
+    middle = y0 + CY + CAP / 2
+    rect("met4", x0, middle - STRAP, x0 + TX, middle + STRAP)
 
 
 right_edge = COLUMNS * TX
@@ -455,16 +468,19 @@ for row in range(ROWS):
     columns = [column for column in range(COLUMNS) if mark(row, column).isdigit()]
     implant("nsdm", columns[0] * TX + XD - 0.21, columns[-1] * TX + XD + 0.21,
             y0 + BANDS[0] - 0.145, y0 + BANDS[-1] + 1.005)
+    # VRST and INT lines of both bands cross the whole row, whether or not the
+    # row holds a second group, so every plate has the same lines beneath it.
+    far_x = (COLUMNS - 1) * TX + XD + 0.16
+    for band in BANDS:
+        base = y0 + band
+        rect("met1", trunk_x[SINK] - 0.16, base - 0.145, far_x, base + 0.145)
+        trunk_via(SINK, base)
+        rect("met1", XD - 0.16, base + 0.715, far_x, base + 1.005)
+        trunk_via(TIE, base + 0.86)
     gates = []
     for group in present:
         base = y0 + BANDS[bands[row, group]]
         xs = [column * TX + XD for column in range(COLUMNS) if mark(row, column) == str(group)]
-        sink, tie = nets[group]["sink"], nets[group]["tie"]
-        rect("met1", trunk_x[sink] - 0.16, base - 0.145, max(xs) + 0.16, base + 0.145)
-        trunk_via(sink, base)
-        rect("met1", min(xs + [trunk_x[tie]]) - 0.16, base + 0.715,
-             max(xs + [trunk_x[tie]]) + 0.16, base + 1.005)
-        trunk_via(tie, base + 0.86)
         for net, step in ((nets[group]["trim"], 0.215), (nets[group]["trim_n"], 0.645)):
             x, y = trunk_x[net], base + step
             rect("poly", x - 0.165, y - 0.075, max(xs) + 0.34, y + 0.075)
@@ -493,7 +509,7 @@ mim(base_x1, base_y1, base_x1 + base_w, base_y1 + base_l)
 rail = [row * TY + 0.205 for row in range(hole_low, hole_high + 1)
         if base_y1 + 0.4 < row * TY + 0.205 < base_y1 + base_l - 0.4][0]
 # The tab clears the tie trunks, which pass under a small base.
-tab_x = min(base_x1, min(trunk_x[nets[group]["tie"]] for group in range(5)) - 1.45) - 0.25
+tab_x = min(base_x1, trunk_x[TIE] - 1.45) - 0.25
 rect("met3", tab_x - 0.185, rail - 0.185, base_x1 + 0.5, rail + 0.185)
 square("via2", tab_x, rail, 0.1)
 rect("met2", tab_x - 0.145, rail - 0.185, tab_x + 0.145, rail + 0.185)
@@ -627,18 +643,14 @@ class Row:
             rect("met4", x1 + 1.6 - 0.4, y + 0.45 - 0.19, x1 + 1.6 + 0.4, cap_bottom + 0.5)
 
 
-# Row 1 under the array: the trim switches, inverters and everything on INT.
-# The tie trunks come down through a gap in its NMOS, INT drops in the same gap.
-ties = [nets[group]["tie"] for group in range(5)]
-gap = (min(trunk_x[net] for net in ties) - 0.6, max(trunk_x[net] for net in ties) + 0.6)
+# Row 1 under the array: the trim inverters and everything on INT. The INT
+# trunk and drop come down through a gap in its NMOS.
+ties = [TIE]
+gap = (min(CENTRE, trunk_x[TIE]) - 0.6, max(CENTRE, trunk_x[TIE]) + 0.6)
 row1 = Row(0.3, [gap])
 for group in range(5):
     row1.place(trim["xminv%dn" % group])
     row1.place(trim["xminv%dp" % group])
-for group in reversed(range(5)):
-    row1.place(trim["xmtie%dc" % group])
-for group in range(5):
-    row1.place(trim["xmtie%da" % group])
 for device in di:
     row1.place(device)
 row1.place(named["reset"]["xmsw"])
@@ -650,9 +662,6 @@ chain = ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4", "xmfb", "xmp1", "xmn1", "xm
          "xmp3", "xmn3"]
 for name in inputs + chain:
     row1.place(named["detect"][name])
-for group in range(5):
-    row1.place(trim["xmsink%db" % group])
-    row1.place(trim["xmsink%dc" % group])
 
 # Row 2: the one-shot
 row2 = Row(0.3)
@@ -689,8 +698,8 @@ for net in shared:
     row2.channel.add(net, x, "via2")
     x += 0.8
 
-row1.channel.first = ["int"] + ties
-row1.channel.guarded = ["int", ties[-1]]
+row1.channel.first = ["int"]
+row1.channel.guarded = ["int"]
 row1.channel.last = ["reset/gate"]
 for row in (row1, row2):
     row.channel.assign()
@@ -710,11 +719,11 @@ for net in left + ties:
     x = trunk_x[net]
     rect("met1", x - 0.13, row1.top, x + 0.13, EXIT_Y)
 
-# INT spine from the drop to the top unit row
+# INT spine from the drop to the top row of dummies
 int_y = row1.channel.track_y("int")
 rect("met3", CENTRE - 0.19, int_y - 0.19, CENTRE + 0.19, int_y + 0.64)
 square("via3", CENTRE, int_y + 0.45, 0.1)
-rect("met4", CENTRE - STRAP, int_y + 0.45 - 0.165, CENTRE + STRAP, strap_y[ROWS - 2] + STRAP)
+rect("met4", CENTRE - STRAP, int_y + 0.45 - 0.165, CENTRE + STRAP, strap_y[ROWS - 1] + STRAP)
 
 # Shared nets between the rows
 for net, x in risers.items():
