@@ -102,5 +102,39 @@ let v_pd_zero_mv = 1000*$pd_zero
 echo "v_pd_zero_mv = $&v_pd_zero_mv"
 echo "i_pa = $&worst"
 echo "known_error_pct = $&known_worst"
+
+* ------------------------------------------------------------------------------
+* Both ends of the trim range
+* ------------------------------------------------------------------------------
+* Every unit has one switch off between INT and VSS whatever its code, the tie
+* switch when the unit is on and the sink switch when it is off, so the
+* leakage is read at code 0 and at code 31 too.
+alter Iknown dc=0
+let high = v(trim4)[0]
+set high = "$&high"
+foreach code 0 31
+  if $code = 0
+    alter v.xtrim.v0 dc=0
+    alter v.xtrim.v1 dc=0
+    alter v.xtrim.v2 dc=0
+    alter v.xtrim.v3 dc=0
+    alter v.xtrim.v4 dc=0
+  else
+    alter v.xtrim.v0 dc=$high
+    alter v.xtrim.v1 dc=$high
+    alter v.xtrim.v2 dc=$high
+    alter v.xtrim.v3 dc=$high
+    alter v.xtrim.v4 dc=$high
+  end
+  dc Vhold 0.55 0.75 0.05
+  let code_worst = 0
+  foreach point 0 1 2 3 4
+    let value = -1e12*i(Vhold)[$point]
+    if abs(value) > abs(code_worst)
+      let code_worst = value
+    end
+  end
+  echo "i_code{$code}_pa = $&code_worst"
+end
 .endc
 .end
