@@ -20,19 +20,19 @@ XCvbdi  vbdi 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Cr1 int1 0 364f
 Ir1 int1 0 2n
 Xdet1 int1 vbdi trig1 vdd 0 tally_detect
-Xrst1 trig1 load1 vrst vbdi pulse1 vdd 0 tally_reset
+Xrst1 trig1 load1 load1 vrst vbdi pulse1 vdd 0 tally_reset
 Cl1 load1 0 364f
 
 Cr2 int2 0 364f
 Ir2 int2 0 PWL(0 20n 1.5u 20n 1.501u 0)
 Xdet2 int2 vbdi trig2 vdd 0 tally_detect
-Xrst2 trig2 load2 vrst vbdi pulse2 vdd 0 tally_reset
+Xrst2 trig2 load2 load2 vrst vbdi pulse2 vdd 0 tally_reset
 Cl2 load2 0 364f
 
 Cr3 int3 0 364f
 Ir3 int3 0 PWL(0 200n 1.5u 200n 1.501u 0)
 Xdet3 int3 vbdi trig3 vdd 0 tally_detect
-Xrst3 trig3 load3 vrst vbdi pulse3 vdd 0 tally_reset
+Xrst3 trig3 load3 load3 vrst vbdi pulse3 vdd 0 tally_reset
 Cl3 load3 0 364f
 
 * Each ramp starts above the trip by about 15, 12 and 30 mV, enough to reach its

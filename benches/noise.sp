@@ -33,7 +33,7 @@ Hsense isense 0 Vhold 1
 * ------------------------------------------------------------------------------
 Vtrip int_det 0 dc 0.53 ac 1
 Xdet  int_det vbdi trig vdd 0 tally_detect
-Xrst  trig load vrst vbdi pulse vdd 0 tally_reset
+Xrst  trig load load vrst vbdi pulse vdd 0 tally_reset
 Cload load 0 364f
 
 .control

@@ -11,10 +11,10 @@
 
 .subckt tally_core in vbdi vrst trim0 trim1 trim2 trim3 trim4 pulse vdd vss
 
-Xdi     in   int  vbdi vss  tally_di
+Xdi     in   drain vbdi vss tally_di
 Xcapdac int  trim0 trim1 trim2 trim3 trim4 vdd vss tally_capdac
 Xdetect int  vbdi trig vdd  vss tally_detect
-Xreset  trig int  vrst vbdi pulse vdd vss tally_reset
+Xreset  trig int  drain vrst vbdi pulse vdd vss tally_reset
 
 * Local decoupling
 * 1 pF on VRST keeps the 200 ohm source out of the reset settling.

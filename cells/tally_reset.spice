@@ -3,7 +3,7 @@
 * Current-starved one-shot, reset switch and PULSE driver
 * ==============================================================================
 
-.subckt tally_reset trig int vrst vbdi pulse vdd vss
+.subckt tally_reset trig int drain vrst vbdi pulse vdd vss
 
 * ------------------------------------------------------------------------------
 * Set gate, armed while the hold-off is low
@@ -160,6 +160,38 @@ XMsw  int  gate vrst vss sky130_fd_pr__nfet_01v8 l=0.5 w=9 nf=2
 + ad=1.31 as=2.61 pd=9.58 ps=19.16
 XMdm  int  gated int vss sky130_fd_pr__nfet_01v8 l=0.5 w=4.5 nf=1
 + ad=1.31 as=1.31 pd=9.58 ps=9.58
+
+* ------------------------------------------------------------------------------
+* Drain switch, open from trig until the reset switch is off
+* ------------------------------------------------------------------------------
+* The input device's drain is cut from INT while INT is reset, so the
+* photocurrent of that time is held on the drain and reaches INT once the
+* switch closes. It opens two gate delays after trig falls, well before the
+* reset switch turns on, and closes only once gated has risen. The latch's qb
+* also opens it, so a trig runt that sets the latch cannot reset the drain.
+* link = and(trig, qb, gated)
+XMlp1 linkb trig  vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlp2 linkb qb    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlp3 linkb gated vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Three in series, each at twice the minimum
+XMln1 linkb trig  ln1  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMln2 ln1   qb    ln2  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMln3 ln2   gated vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlp4 link  linkb vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMln4 link  linkb vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Minimum NMOS, so its channel charge, a fixed part of every count, stays
+* near 0.3 fC. Drain and INT never rise above VRST, so an NMOS passes both.
+XMlink drain link int vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * PULSE driver

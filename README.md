@@ -32,7 +32,7 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 | tally_di | in out vbdi vss | common-gate input device, 40/0.5 in 8 fingers |
 | tally_capdac | top trim0..trim4 vdd vss | MIM base and 31 switched units of 2.05 um, 5-bit binary trim |
 | tally_detect | in vref out vdd vss | replica-referenced starved inverter on low-threshold input units, and three inverters, out low when tripped |
-| tally_reset | trig int vrst vbdi pulse vdd vss | one-shot whose width and hold-off come from one NMOS pull-down and gate-capacitor element, 9/0.5 reset switch, half-size dummy, PULSE driver (vbdi is no longer used inside) |
+| tally_reset | trig int drain vrst vbdi pulse vdd vss | one-shot whose width and hold-off come from one NMOS pull-down and gate-capacitor element, 9/0.5 reset switch, half-size dummy, drain switch that holds the input device's drain off INT during the reset, PULSE driver (vbdi is no longer used inside) |
 | tally_mux | pd tin test vbdi vrst out vdd vss | transmission gates, TIN when TEST is high, photodiode dump to VRST |
 | tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, trim array, detector, reset and local decoupling, drawn |
 | tally_afe | pd tin test vbdi vrst trim0..trim4 pulse vdd vss | core and multiplexer |
