@@ -36,14 +36,17 @@ Xrst3 trig3 load3 vrst vbdi pulse3 vdd 0 tally_reset
 Cl3 load3 0 364f
 
 * Each ramp starts above the trip by about 15, 12 and 30 mV, enough to reach its
-* steady slope. The slow ramp is given room because its trip moves by 7 mV over
-* the corners (ff, 70 C, 1.75 V trips lowest), and the fast ramps stop once past
-* their trip so their nodes stay inside the rails.
+* steady slope. The slow ramp is given room because its trip moves by about
+* 5 mV over the corners (fast trips lowest), and the fast ramps stop once past
+* their trip so their nodes stay inside the rails. Each ramp has a detector of
+* its own, so under mismatch the overshoots come from three different samples
+* and the rise between them is not a lag.
 .ic v(int1)=0.545 v(int2)=0.542 v(int3)=0.56 v(load1)=0.75 v(load2)=0.75 v(load3)=0.75
 
 .control
 set num_threads=1
 save v(int1) v(int2) v(int3) v(trig1) v(trig2) v(trig3) v(vbdi)
+save v(xdet1.a) v(xdet1.b) v(xdet3.a) v(xdet3.b)
 tran 0.02n 4.5u 0 2n
 
 * Trip at the falling edge of trig
@@ -53,6 +56,12 @@ meas tran tt3 when v(trig3)=0.9 fall=1 from=20n
 meas tran vt1 find v(int1) at=tt1
 meas tran vt2 find v(int2) at=tt2
 meas tran vt3 find v(int3) at=tt3
+
+* Balance of the preamplifier, where its outputs cross
+meas tran tb1 when v(xdet1.a)=v(xdet1.b) rise=1 from=20n
+meas tran tb3 when v(xdet3.a)=v(xdet3.b) rise=1 from=20n
+meas tran vb1 find v(int1) at=tb1
+meas tran vq3 find v(int3) at=tb3
 
 * Slope of the 200 nA ramp over the 10 ns before its trip
 meas tran va3 find v(int3) at={tt3 - 15n}
@@ -69,6 +78,15 @@ echo "overshoot_2n_mv = $&overshoot_2n_mv"
 echo "overshoot_20n_mv = $&overshoot_20n_mv"
 echo "overshoot_200n_mv = $&overshoot_200n_mv"
 echo "overshoot_rise_mv = $&overshoot_rise_mv"
+
+* The preamplifier's delay is how far INT has run past its slow-ramp balance
+* when the 200 nA ramp balances it. The starved stage takes the rest of the lag.
+let preamp_delay_ns   = 1000*(vb1 - vq3)/ramp_200n_mv_ns
+let starved_lag_ns    = lag_200n_ns - preamp_delay_ns
+let trip_2n_mv        = 1000*vt1
 echo "lag_200n_ns = $&lag_200n_ns"
+echo "preamp_delay_ns = $&preamp_delay_ns"
+echo "starved_lag_ns = $&starved_lag_ns"
+echo "trip_2n_mv = $&trip_2n_mv"
 .endc
 .end
