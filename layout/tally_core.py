@@ -648,31 +648,48 @@ class Row:
 ties = [TIE]
 gap = (min(CENTRE, trunk_x[TIE]) - 0.6, max(CENTRE, trunk_x[TIE]) + 0.6)
 row1 = Row(0.3, [gap])
+# The PMOS pins must also clear the trunks that come down into the channel.
+row1.used["top"] += [trunk_x[net] for net in left + ties]
 for group in range(5):
     row1.place(trim["xminv%dn" % group])
     row1.place(trim["xminv%dp" % group])
 for device in di:
     row1.place(device)
+# The drain switch sits between the input device and INT, so the drain net
+# stays a short track.
+row1.place(named["reset"]["xmlink"])
 row1.place(named["reset"]["xmsw"])
 row1.place(named["reset"]["xmdm"])
-# The whole detector sits in row 1, so its starved node stays a short track
-# and only trig crosses to the one-shot.
-inputs = ["xmin1", "xmin2", "xmr", "xmin3", "xmin4"]
-chain = ["xmpr", "xmst1", "xmst2", "xmst3", "xmst4", "xmfb", "xmp1", "xmn1", "xmp2", "xmn2",
-         "xmp3", "xmn3"]
-for name in inputs + chain:
+# The detector's signal path and tail sit in row 1, so its fast nodes stay
+# short tracks and only trig crosses to the one-shot. The pair's two inputs
+# are placed side by side.
+fast = ["xmin", "xmref", "xmla", "xmlb", "xmma", "xmpc", "xmpx", "xmmb", "xmsp", "xmsn",
+        "xmp2", "xmn2", "xmp3", "xmn3", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6"]
+for name in fast:
     row1.place(named["detect"][name])
 
 # Row 2: the one-shot
 row2 = Row(0.3)
 mims2 = []
-if {device["name"].lower() for device in detect} != set(inputs + chain):
-    sys.exit("detector devices and their placement differ")
 for device in reset:
     if "cap_mim" in device["model"]:
         mims2.append(device)
-    elif device["name"].lower() not in ("xmsw", "xmdm"):
+    elif device["name"].lower() not in ("xmsw", "xmdm", "xmlink"):
         row2.place(device)
+
+# Rows 3 and 4: the detector's bias, whose 120 um of triode NMOS would not fit
+# one row. Only its DC bias line crosses to row 1.
+stack = ["xmbn%d" % k for k in range(1, 13)]
+row3 = Row(0.3)
+row3.place(named["detect"]["xmbp"])
+for name in stack[:6]:
+    row3.place(named["detect"][name])
+row4 = Row(0.3)
+for name in stack[6:]:
+    row4.place(named["detect"][name])
+if {device["name"].lower() for device in detect} != set(fast + stack + ["xmbp"]):
+    sys.exit("detector devices and their placement differ")
+rows = [row1, row2, row3, row4]
 
 # Spines, INT drop and decoupling MIMs of row 1
 for net in left + ties:
@@ -685,32 +702,34 @@ for device in decaps:
 for device in mims2:
     row2.add_mim(device, -device["params"]["w"] - 2.0)
 
-# Nets shared by the rows, on met3 past the right end of both
-shared = sorted((row1.nets() & row2.nets()) - {"int"})
+# Nets shared by the rows, on met3 past the right end of every row
 tabs = [pin[1] for pin in row1.channel.pins if pin[2] == "via2"]
 risers = {}
-x = max(row1.end(), row2.end()) + 0.8
-for net in shared:
+x = max(row.end() for row in rows) + 0.8
+for net in sorted(set.union(*(row.nets() for row in rows)) - {"int"}):
+    holding = [row for row in rows if net in row.nets()]
+    if len(holding) < 2:
+        continue
     while any(abs(x - tab) < 0.8 for tab in tabs):
         x += 0.4
-    risers[net] = x
-    row1.channel.add(net, x, "via2")
-    row2.channel.add(net, x, "via2")
+    risers[net] = (x, holding)
+    for row in holding:
+        row.channel.add(net, x, "via2")
     x += 0.8
 
 row1.channel.first = ["int"]
 row1.channel.guarded = ["int"]
 row1.channel.last = ["reset/gate"]
-for row in (row1, row2):
+for row in rows:
     row.channel.assign()
 
 # Vertical stack, array at y = 0
-far_top = max([0.68 + device["params"]["w"] / fingers(device)
-               for device, _, side in row1.placed if side == "top"])
-row1.draw(-1.0 - (far_top + 0.45 + 0.41))
-far_top = max([0.68 + device["params"]["w"] / fingers(device)
-               for device, _, side in row2.placed if side == "top"])
-row2.draw(row1.floor - 1.0 - (far_top + 0.45 + 0.41))
+floor = -1.0
+for row in rows:
+    far_top = max([0.68 + device["params"]["w"] / fingers(device)
+                   for device, _, side in row.placed if side == "top"])
+    row.draw(floor - (far_top + 0.45 + 0.41))
+    floor = row.floor - 1.0
 row1.draw_mims(0.0)
 row2.draw_mims(row2.top + row2.nzone + 1.0)
 
@@ -726,15 +745,16 @@ square("via3", CENTRE, int_y + 0.45, 0.1)
 rect("met4", CENTRE - STRAP, int_y + 0.45 - 0.165, CENTRE + STRAP, strap_y[ROWS - 1] + STRAP)
 
 # Shared nets between the rows
-for net, x in risers.items():
-    rect("met3", x - 0.165, row2.channel.track_y(net) - 0.165, x + 0.165, row1.channel.track_y(net) + 0.165)
+for net, (x, holding) in risers.items():
+    ys = [row.channel.track_y(net) for row in holding]
+    rect("met3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
 
 # ==============================================================================
 # Ports, labelled on their met2 tracks
 # ==============================================================================
 for port in core_ports:
-    channel = row1.channel if port in row1.channel.tracks else row2.channel
-    if port not in channel.tracks:
+    channel = next((row.channel for row in rows if port in row.channel.tracks), None)
+    if channel is None:
         sys.exit("port %s has no track" % port)
     low, _ = channel.spans[port]
     y = channel.track_y(port)
@@ -745,7 +765,7 @@ os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 dummies = sum(1 for row in range(ROWS) for column in range(COLUMNS) if mark(row, column) == "D")
 print("tally_core: %d transistors, %d MIMs and %d dummy MIMs, %.1f x %.1f um, in %s" % (
-    len(row1.placed) + len(row2.placed) + 2 * sum(len(names) for names in units.values()),
+    sum(len(row.placed) for row in rows) + 2 * sum(len(names) for names in units.values()),
     len(decaps) + len(mims2) + 1 + sum(len(names) for names in units.values()), dummies,
     top.dbbox().width(), top.dbbox().height(), os.path.relpath(OUT, ROOT)))
 
