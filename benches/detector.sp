@@ -16,63 +16,97 @@ XCvbdi  vbdi 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ------------------------------------------------------------------------------
 * Ramps of 2, 20 and 200 nA on 364 fF
 * ------------------------------------------------------------------------------
-* Each detector drives a one-shot whose switch works into its own held node.
-Cr1 int1 0 364f
-Ir1 int1 0 2n
-Xdet1 int1 vbdi trig1 vdd 0 tally_detect
-Xrst1 trig1 load1 load1 vrst vbdi pulse1 vdd 0 tally_reset
-Cl1 load1 0 364f
+* One detector and its one-shot, whose switch resets the ramp, so the three
+* ramps see the same mismatch sample and the run goes quiet after the trip.
+.param ramp=2n start=0.537
+Cint int 0 364f
+Iramp int 0 {ramp}
+Xdet int vbdi trig vdd 0 tally_detect
+Xrst trig int int vrst vbdi pulse vdd 0 tally_reset
+Cpulse pulse 0 50f
 
-Cr2 int2 0 364f
-Ir2 int2 0 PWL(0 20n 1.5u 20n 1.501u 0)
-Xdet2 int2 vbdi trig2 vdd 0 tally_detect
-Xrst2 trig2 load2 load2 vrst vbdi pulse2 vdd 0 tally_reset
-Cl2 load2 0 364f
-
-Cr3 int3 0 364f
-Ir3 int3 0 PWL(0 200n 1.5u 200n 1.501u 0)
-Xdet3 int3 vbdi trig3 vdd 0 tally_detect
-Xrst3 trig3 load3 load3 vrst vbdi pulse3 vdd 0 tally_reset
-Cl3 load3 0 364f
-
-* Each ramp starts above the trip by about 15, 12 and 30 mV, enough to reach its
-* steady slope. The slow ramp is given room because its trip moves by about
-* 5 mV over the corners (fast trips lowest), and the fast ramps stop once past
-* their trip so their nodes stay inside the rails. Each ramp has a detector of
-* its own, so under mismatch the overshoots come from three different samples
-* and the rise between them is not a lag.
-.ic v(int1)=0.545 v(int2)=0.542 v(int3)=0.56 v(load1)=0.75 v(load2)=0.75 v(load3)=0.75
+* Each ramp starts far enough above the trip (525 mV to 531 mV over the
+* corners) to reach its steady slope before it.
+.ic v(int)={start} v(xrst.q)=0
 
 .control
 set num_threads=1
-save v(int1) v(int2) v(int3) v(trig1) v(trig2) v(trig3) v(vbdi)
-save v(xdet1.a) v(xdet1.b) v(xdet3.a) v(xdet3.b)
-tran 0.02n 4.5u 0 2n
+save v(int) v(xrst.q) v(xdet.a) v(xdet.b)
 
-* Trip at the falling edge of trig
-meas tran tt1 when v(trig1)=0.9 fall=1 from=20n
-meas tran tt2 when v(trig2)=0.9 fall=1 from=20n
-meas tran tt3 when v(trig3)=0.9 fall=1 from=20n
-meas tran vt1 find v(int1) at=tt1
-meas tran vt2 find v(int2) at=tt2
-meas tran vt3 find v(int3) at=tt3
+* ------------------------------------------------------------------------------
+* Trip, and the preamplifier's balance, on each ramp
+* ------------------------------------------------------------------------------
+foreach rate 2 20 200
+  if $rate = 2
+    alterparam ramp=2n
+    alterparam start=0.537
+    set start_level = 0.537
+    set tstop = 2.6u
+  end
+  if $rate = 20
+    alterparam ramp=20n
+    alterparam start=0.542
+    set start_level = 0.542
+    set tstop = 0.8u
+  end
+  if $rate = 200
+    alterparam ramp=200n
+    alterparam start=0.56
+    set start_level = 0.56
+    set tstop = 0.15u
+  end
+  reset
+  tran 0.02n $tstop 0 2n
 
-* Balance of the preamplifier, where its outputs cross
-meas tran tb1 when v(xdet1.a)=v(xdet1.b) rise=1 from=20n
-meas tran tb3 when v(xdet3.a)=v(xdet3.b) rise=1 from=20n
-meas tran vb1 find v(int1) at=tb1
-meas tran vq3 find v(int3) at=tb3
+  * The trip is taken where the one-shot's latch sets. Once INT is reset,
+  * trig rises again, often before it has fallen through half the supply.
+  * A failed measure keeps its old value, so each starts out of range.
+  let trip = -1
+  let balance = -1
+  meas tran trip when v(xrst.q)=0.9 rise=1 from=2n
+  meas tran balance when v(xdet.a)=v(xdet.b) rise=1 from=2n
+  if trip < 0
+    echo "error: the one-shot never fired on the $rate nA ramp"
+    quit 1
+  end
+  if balance < 0
+    echo "error: the preamplifier never balanced on the $rate nA ramp"
+    quit 1
+  end
 
-* Slope of the 200 nA ramp over the 10 ns before its trip
-meas tran va3 find v(int3) at={tt3 - 15n}
-meas tran vb3 find v(int3) at={tt3 - 5n}
+  * INT is read on its ramp and carried on to the trip, because the one-shot
+  * kicks INT by a few mV as it fires, within the same time step.
+  let upper = $start_level - 1e-3
+  let lower = $start_level - 5e-3
+  let t_upper = -1
+  let t_lower = -1
+  meas tran t_upper when v(int)=$&upper fall=1
+  meas tran t_lower when v(int)=$&lower fall=1
+  if t_lower <= t_upper
+    echo "error: INT never ramped through $&lower V on the $rate nA ramp"
+    quit 1
+  end
+  let slope = 4e-3/(t_lower - t_upper)
+  let v_trip = lower - slope*(trip - t_lower)
+  let v_balance = lower - slope*(balance - t_lower)
+  set v_trip_$rate = "$&v_trip"
+  set v_balance_$rate = "$&v_balance"
+  if $rate = 200
+    let slope_mv_ns = 1e-6*slope
+    set slope_200 = "$&slope_mv_ns"
+  end
+  destroy all
+end
 
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
 * The lag is the overshoot beyond that of the slowest ramp, as time on the fast ramp.
-let overshoot_2n_mv   = 1000*(0.53 - vt1)
-let overshoot_20n_mv  = 1000*(0.53 - vt2)
-let overshoot_200n_mv = 1000*(0.53 - vt3)
+let overshoot_2n_mv   = 1000*(0.53 - $v_trip_2)
+let overshoot_20n_mv  = 1000*(0.53 - $v_trip_20)
+let overshoot_200n_mv = 1000*(0.53 - $v_trip_200)
 let overshoot_rise_mv = overshoot_200n_mv - overshoot_2n_mv
-let ramp_200n_mv_ns   = 1000*(va3 - vb3)/10
+let ramp_200n_mv_ns   = $slope_200
 let lag_200n_ns       = overshoot_rise_mv/ramp_200n_mv_ns
 echo "overshoot_2n_mv = $&overshoot_2n_mv"
 echo "overshoot_20n_mv = $&overshoot_20n_mv"
@@ -81,9 +115,9 @@ echo "overshoot_rise_mv = $&overshoot_rise_mv"
 
 * The preamplifier's delay is how far INT has run past its slow-ramp balance
 * when the 200 nA ramp balances it. The starved stage takes the rest of the lag.
-let preamp_delay_ns   = 1000*(vb1 - vq3)/ramp_200n_mv_ns
+let preamp_delay_ns   = 1000*($v_balance_2 - $v_balance_200)/ramp_200n_mv_ns
 let starved_lag_ns    = lag_200n_ns - preamp_delay_ns
-let trip_2n_mv        = 1000*vt1
+let trip_2n_mv        = 1000*$v_trip_2
 echo "lag_200n_ns = $&lag_200n_ns"
 echo "preamp_delay_ns = $&preamp_delay_ns"
 echo "starved_lag_ns = $&starved_lag_ns"
