@@ -7,7 +7,9 @@
 * followed by tsettle at 100 nA.
 .include benches/tally_bench.inc
 .include benches/trim_code.inc
-.option method=gear trtol=1
+* The solver's gmin across each of the hundred junctions on INT drew about
+* 60 pA from it, which read as 3% low charge per count at 2 nA.
+.option method=gear trtol=1 gmin=1e-15
 
 .param t1 = {tfirst}
 .param t2 = {t1 + tstep + tsettle}

@@ -11,7 +11,9 @@
 .include benches/trim_code.inc
 
 * KLU, because the counter cells make about 33,000 equations.
-.option method=gear trtol=1 klu
+* The solver's gmin across each of the hundred junctions on INT drew about
+* 60 pA from it, which read as 3% low charge per count at 2 nA.
+.option method=gear trtol=1 gmin=1e-15 klu
 
 * The counter is taken as leakage plus a charge per PULSE and per CLK period,
 * each measured on its own supply, so idd = I_afe + I_leak + q_pulse * f_pulse

@@ -45,7 +45,9 @@ def core_deck(header, netlist, title, body, code, control, start=RAMP_START):
 .include {header}
 .include {netlist}
 .include {ROOT}/benches/tally_bench.inc
-.option method=gear trtol=1
+* The solver's gmin across each of the hundred junctions on INT drew about
+* 60 pA from it, which read as 3% low charge per count at 2 nA.
+.option method=gear trtol=1 gmin=1e-15
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
