@@ -844,3 +844,32 @@ The clean-clone CI of commit f46e3a2 took 1,394 s: the specification 970 s
 and the faults 371 s, against 1,256 s and 509 s in the run of 1bd855c. The
 model rows moved by 0.01 points at most (model_agreement -0.25%, 0.01% and
 -0.15% at typical, slow and fast).
+
+1.28 Solver shunt on INT
+------------------------
+
+The charge per count of the drawn core read 76.2 fC at 2 nA and 78.5 fC at
+20 nA against 80.1 fC at 100 nA, with an ideal current into IN and no
+photodiode (scratch runs at typical, code 13). The slope of INT gave 364.7 fF
+at 2 nA and 374.5 fF at 20 nA, which is a constant 55 pA to 60 pA drawn from
+INT. ngspice puts its gmin (1e-12 S) across every junction, and INT now
+carries about a hundred device terminals, most of them the 62 plate
+switches. With gmin at 1e-15 the same runs read 78.36 fC and 78.66 fC.
+Every transient of the core now sets gmin to 1e-15. The offset bench already
+ran at 1e-18. The low end of the charge-per-count curve in the earlier
+datasheet (about 72 fC at 1 nA) carried the same error, on fewer terminals.
+
+1.29 Trip of the detector bench
+-------------------------------
+
+The detector bench first gave each ramp a detector of its own and a
+one-shot working into a separate node, so after the trip the one-shot fired
+again every hold-off for the rest of the run, and a run took 346 s at
+typical. Under mismatch the three ramps also saw three different samples,
+so their overshoots could not be subtracted. One detector now works with a
+one-shot that resets its own ramp, the three ramps run one after another,
+and the run takes 5 s. In that loop trig rises again as soon as INT is
+lifted, often before it has fallen through half the supply, so the trip is
+read where the one-shot's latch sets. The one-shot also kicks INT by a few
+mV within the time step of the trip, so INT is read on its ramp, 1 mV and
+5 mV below its start, and carried on to the trip.
