@@ -9,8 +9,9 @@
 * Bias
 * ------------------------------------------------------------------------------
 * The stack of NMOS with their gates on VDD works in triode, so the branch
-* current is set in strong inversion from VDD and not by a V_GS of VBDI. It
-* moves by about 15% either way over the corners.
+* current is set in strong inversion from VDD and not by a V_GS of VBDI. The
+* diode is wide, so the tail keeps its saturation with the 0.14 V to 0.23 V
+* left above the pair (op at slow and typical).
 XMbp   vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMbn1  vbp   vdd   bs1   vss  sky130_fd_pr__nfet_01v8 l=10 w=0.42 nf=1
