@@ -31,10 +31,10 @@ Cpulse pulse 0 50f
 
 .control
 set num_threads=1
-save v(int) v(xrst.q) v(xdet.a) v(xdet.b)
+save v(int) v(xrst.q)
 
 * ------------------------------------------------------------------------------
-* Trip, and the preamplifier's balance, on each ramp
+* Trip on each ramp
 * ------------------------------------------------------------------------------
 foreach rate 2 20 200
   if $rate = 2
@@ -62,15 +62,9 @@ foreach rate 2 20 200
   * trig rises again, often before it has fallen through half the supply.
   * A failed measure keeps its old value, so each starts out of range.
   let trip = -1
-  let balance = -1
   meas tran trip when v(xrst.q)=0.9 rise=1 from=2n
-  meas tran balance when v(xdet.a)=v(xdet.b) rise=1 from=2n
   if trip < 0
     echo "error: the one-shot never fired on the $rate nA ramp"
-    quit 1
-  end
-  if balance < 0
-    echo "error: the preamplifier never balanced on the $rate nA ramp"
     quit 1
   end
 
@@ -88,9 +82,7 @@ foreach rate 2 20 200
   end
   let slope = 4e-3/(t_lower - t_upper)
   let v_trip = lower - slope*(trip - t_lower)
-  let v_balance = lower - slope*(balance - t_lower)
   set v_trip_$rate = "$&v_trip"
-  set v_balance_$rate = "$&v_balance"
   if $rate = 200
     let slope_mv_ns = 1e-6*slope
     set slope_200 = "$&slope_mv_ns"
@@ -113,14 +105,8 @@ echo "overshoot_20n_mv = $&overshoot_20n_mv"
 echo "overshoot_200n_mv = $&overshoot_200n_mv"
 echo "overshoot_rise_mv = $&overshoot_rise_mv"
 
-* The preamplifier's delay is how far INT has run past its slow-ramp balance
-* when the 200 nA ramp balances it. The starved stage takes the rest of the lag.
-let preamp_delay_ns   = 1000*($v_balance_2 - $v_balance_200)/ramp_200n_mv_ns
-let starved_lag_ns    = lag_200n_ns - preamp_delay_ns
 let trip_2n_mv        = 1000*$v_trip_2
 echo "lag_200n_ns = $&lag_200n_ns"
-echo "preamp_delay_ns = $&preamp_delay_ns"
-echo "starved_lag_ns = $&starved_lag_ns"
 echo "trip_2n_mv = $&trip_2n_mv"
 .endc
 .end

@@ -6,7 +6,6 @@
 
 .include cells/tally_di.spice
 .include cells/tally_detect.spice
-.include cells/tally_reset.spice
 .include benches/tally_bench.inc
 
 Xsupply vdd 0 tally_supply
@@ -29,37 +28,40 @@ Vhold int_in 0 0.64
 Hsense isense 0 Vhold 1
 
 * ------------------------------------------------------------------------------
-* Detector held near its trip point, one-shot as its load
+* Detector held near its trip point
 * ------------------------------------------------------------------------------
 Vtrip int_det 0 dc 0.53 ac 1
 Xdet  int_det vbdi trig vdd 0 tally_detect
-Xrst  trig load load vrst vbdi pulse vdd 0 tally_reset
-Cload load 0 364f
+* Trig is loaded by an inverter of the set gate's input sizes. Past the trip the whole
+* one-shot re-fires and has no DC solution, which stalled the sweeps.
+XMlp  lo   trig vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMln  lo   trig 0    0   sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Trip point: the starved node at 0.45 V on the way up. Past the trip the
-* one-shot re-fires with trig held and has no DC solution, so every point there
-* needs gmin stepping. A coarse sweep finds the trip and a fine one resolves it.
-dc Vtrip 0.60 0.45 -5m
-meas dc coarse when v(xdet.x)=0.45 cross=1
-let upper = coarse + 5m
-let lower = coarse - 5m
+* Trip point: the gain stage's output at half the supply on the way down. A
+* coarse sweep finds the trip and a fine one resolves it.
+dc Vtrip 0.56 0.52 -2m
+meas dc coarse when v(xdet.y)=0.9 cross=1
+let upper = coarse + 2m
+let lower = coarse - 2m
 dc Vtrip $&upper $&lower -0.1m
-meas dc vbias when v(xdet.x)=0.45 cross=1
+meas dc vbias when v(xdet.y)=0.9 cross=1
 alter Vtrip dc = $&vbias
 let trip_mv = 1000*vbias
 echo "trip_mv = $&trip_mv"
 
 * Detector noise and gain at that point
-noise v(xdet.x) Vtrip dec 20 1 10g
+noise v(xdet.y) Vtrip dec 20 1 10g
 setplot previous
 set spectrum = $curplot
 ac dec 20 1 10g
-let gain = abs(v(xdet.x))
+let gain = abs(v(xdet.y))
 let output = {$spectrum}.onoise_spectrum
 wrdata noise_detector.dat output gain
 

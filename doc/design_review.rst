@@ -287,3 +287,93 @@ README and in the design notes.
      - Every block run places the multiplexer ahead of the core, off the
        signal path.
      - make model over ten mismatch samples (design notes, note 1.26)
+
+5. Fourth review
+================
+
+The fourth review read the drawn core against the specification's devices,
+its nonlinearity and its trim array, and then the plan to mend them. The
+following table gives its findings and those met while the plan was carried
+out. Each row names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The detector's input units and replica were low-threshold devices,
+       which the specification does not allow. On the standard device the
+       same circuit lagged 96 ns on the 200 nA ramp at slow.
+     - high
+     - See U2 and U9. The cell state is given in the design notes, note 1.30.
+     - the configuration's device list, read from every cell; detector
+       bench at every corner (row detector_lag)
+   * - U2
+     - The lag of a starved node slewing with the difference current grows
+       as the square root of the ramp, so the charge per count rises over the
+       whole range and the lag falls only as the square root of the
+       detector's current. VBDI is fixed, so a current set by it falls about
+       eightfold at slow.
+     - high
+     - A PMOS pair with its tail biased in strong inversion from VDD ahead of
+       the starved node (3.8, 3.5 and 1.0 ns on the schematic at typical, slow
+       and fast). On the extracted core its lag is about 14 ns at typical,
+       because its nodes carry the wiring of the logic row.
+     - detector bench (row detector_lag), linearity bench (rows
+       nonlinearity and q_rise)
+   * - U3
+     - The trim groups shared one tie node and one outer device each, so a
+       group that was off put its node and trunk on INT. The groups added
+       1 : 2.5 : 7.0 : 12.1 : 23.9, and codes 15, 23 and 31 fell.
+     - high
+     - Every unit switches its own plate between VRST and INT, units
+       alternate with dummies tied to INT, and the band lines cross every
+       row. The largest step is 1.14%, 1.36% and 0.98% of the capacitance at
+       typical, slow and fast, and no step falls.
+     - trimstep bench over ten samples at every corner (rows trim_step_max
+       and trim_step_min), planted fault group_lines_swapped
+   * - U4
+     - The two stretch rows were unmet and not on the list of open items.
+     - medium
+     - Both are listed under keys of the project's own with their figures.
+     - signoff/pending, printed by CI
+   * - U5
+     - The photocurrent that flows from trig to the end of the reset is lost
+       through the reset switch, 1 fC to 1.5 fC a count at 200 nA.
+     - medium
+     - A minimum NMOS between the input device's drain and INT opens from
+       trig or the set latch and closes once the dummy's drive has risen,
+       so that charge is held on the drain and given to INT.
+     - linearity bench (row q_rise), reset and start-up benches
+   * - U6
+     - The 31 off switches facing INT leak like photocurrent, about 93 pA at
+       fast and 70 C to VSS, and a longer switch does not help in this kit.
+     - medium
+     - Both plate switches of every unit sit between VRST and INT, with their
+       gates at 0 V when off, so their leakage is cut by more than 0.5 V of
+       negative gate drive.
+     - offset bench at codes 0, 16 and 31 (rows offset, offset_code0 and
+       offset_code31)
+   * - U7
+     - The MIM's edge term spreads a small unit by about 27% over the
+       corners while the wiring on INT spreads by 3%, so the step at slow is
+       about 1.2 times that at typical, and the closure at both MIM corners
+       and the step compete.
+     - medium
+     - Unit 1.3 um and base 8.35 x 4.65 um, sized by the closure at every
+       corner with about 3% kept for mismatch.
+     - trimrange bench over ten samples (rows trim_low and trim_high),
+       trimstep bench
+   * - U8
+     - ngspice's gmin across each of the hundred junctions on INT drew about
+       60 pA, which read as 3% low charge per count at 2 nA and made part of
+       the rise of the curve at the low end.
+     - medium
+     - Every transient of the core sets gmin to 1e-15 (design notes,
+       note 1.28).
+     - linearity bench

@@ -873,3 +873,131 @@ lifted, often before it has fallen through half the supply, so the trip is
 read where the one-shot's latch sets. The one-shot also kicks INT by a few
 mV within the time step of the trip, so INT is read on its ramp, 1 mV and
 5 mV below its start, and carried on to the trip.
+
+1.30 Detector on the standard devices (nonlinearity, open)
+----------------------------------------------------------
+
+The detector of note 1.3 ran its input units and replica on a low-threshold
+device that the specification does not allow. On nfet_01v8 the same circuit
+lagged 96 ns on the 200 nA ramp at slow. Three attempts of another kind than
+those of note 1.3 were made, each with a gain stage ahead of the starved
+node and its tail biased in strong inversion from VDD through a triode NMOS
+stack, so its current moves by about 15% over the corners instead of
+eightfold. The lag is the detector bench's overshoot at 200 nA beyond that
+at 2 nA, as time on the 200 nA ramp, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Lag at typical, slow and fast, and trip spread
+     - Run
+   * - 6
+     - PMOS pair 2/0.3 um with minimum diode loads, a current comparator of
+       minimum mirrors and a starved node balanced by repeated units,
+       4.6 uA at typical
+     - 3.4, 4.9 and 2.4 ns; 15.0 ns at typical with 10 fF on every internal
+       node; trip spread of 35 mV to 38 mV (one sigma) over ten samples
+     - detector bench and scratch mismatch decks
+   * - 6a
+     - Attempt 6 on the extracted core
+     - about 14 ns at typical, read from INT at 2, 20 and 200 nA; ten
+       samples at typical gave 49 fC to 111 fC per count and two that fired
+       continuously
+     - scratch runs of the linearity decks; trimrange bench, ten samples
+   * - 7
+     - Attempt 6 with every load and mirror 0.84/1 um
+     - about 18 ns at typical, 13.7 mV spread
+     - scratch decks
+   * - 8
+     - One mirror: PMOS pair 8/0.5 um in weak inversion, an NMOS mirror load
+       of 0.42/3 um in strong inversion, one gain stage and two inverters,
+       3.8 uA at typical
+     - 11.7, 14.7 and 10.7 ns on the schematic; 12.1 to 16.4 ns with the
+       bench of this change; 4.0 mV spread
+     - detector bench, scratch mismatch deck
+
+Attempt 6 met the lag on the schematic but its minimum mirrors, each in weak
+inversion, add current errors of tens of percent, and some parts never
+released trig. Across the single-finger variants the product of the squared
+spread and the lag stayed near 190 mV^2 ns at a fixed current, so attempt 8
+keeps the spread that the trim range needs and gives up the lag. Its output
+node carries the pair's drain, and a pair of two fingers cut the lag from
+7.1 ns to 5.6 ns but raised the spread to 6 mV to 8 mV. A cascode or clamp
+on that node is the next step. The figures of attempt 8 on the extracted
+core are in the README.
+
+1.31 Drain switch
+-----------------
+
+A minimum NMOS between the input device's drain and INT holds the
+photocurrent on the drain while INT is reset. It opens from trig or the set
+latch and closes once the dummy's drive has risen, and it is open for 2.1 ns
+to 3.4 ns each count. The drain holds 16 fF to 20 fF and falls 26 mV at
+200 nA, so the input device stays saturated. Its own charge adds 0.26 fC to
+0.46 fC to every count and varies by less than 0.1% of 80 fC over the hold
+points. The first version opened from trig alone. At the start-up bench's
+4 ns step limit the latch then fired once without trig having fallen, the
+drain was partly reset and the next period ran 10 ns long, so the latch's
+qb now opens it too. On the schematic core with the earlier detector the
+rise of the charge per count from 2 nA to 200 nA fell from 3.7% to 3.1% at
+typical and from 6.3% to 5.2% at slow (linearity bench, schematic, runs
+lin_before and lin_link2). In overload the drain stays open and the
+photodiode node falls to -0.41 V at 20 uA, against -0.06 V before, and
+settling after overload at fast grew from 32.6 us to 38.0 us.
+
+1.32 Binary trim array
+----------------------
+
+The array was redrawn so that every unit has its own two plate switches
+and nothing is shared between units (review U3). Off switches facing VSS
+leak 2 pA to 4 pA each at fast and 70 C whatever their length, because the
+threshold of this device falls as the channel grows, so an on unit's plate
+goes to VRST and an off unit's to INT, and both switches sit at more than
+0.5 V of negative gate drive. A unit's plate couples to its neighbours, so
+units alternate with dummies whose plates are both on INT, and the band
+lines cross every row. The attempts below were made on the extracted core
+(trimstep bench, largest step in percent of the capacitance, and the
+capacitance at codes 0 and 31 at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Largest step at typical, slow and fast
+   * - a1
+     - Own switches per unit to VRST and INT, unit 1.4 um, base 8.0 x 6.5 um
+     - 1.90%, 2.13% and 1.70%
+   * - a2
+     - Unit 1.45 um, INT trunk in the centre
+     - 2.00%, 2.20% and 1.82%
+   * - a5
+     - Units alternating with dummies tied to INT, centre spine to the top
+       ring
+     - 1.56%, 1.77% and 1.39%
+   * - a6
+     - Band lines across every row (53 fF more on INT)
+     - 1.24%, 1.53% and 1.03%
+   * - a7
+     - Base 3.0 um
+     - 1.46%, 1.83% and 1.16%
+   * - a8
+     - With the detector of attempt 6: unit 1.3 um, base 8.35 x 4.65 um
+     - 1.14%, 1.36% and 0.98%, trim spare at least 7% at every corner
+   * - a9
+     - With the detector of attempt 8: unit 1.3 um, base 8.35 x 4.0 um
+     - ten samples at fast left 3.4% of high spare
+   * - a10
+     - Unit 1.38 um, base 8.35 x 3.9 um
+     - 1.24%, 1.53% and 1.04%
+
+The MIM's edge term is 0.03, 0.19 and 0.35 fF/um at cap low, typical and
+high, so a 1.38 um unit spreads about 27% either way over the corners while
+the 250 fF of devices and wiring on INT spread by 3%. The step at slow is
+therefore about 1.25 times the step at typical. The closure at both MIM
+corners with room for the trip spread of ten samples needs the range that
+a10 gives, so the largest step at slow stays just above 1.5%, listed as
+open. A base of a MOS capacitor to VDD would spread less than the MIM, but
+it couples the supply to INT and was not tried.

@@ -663,8 +663,9 @@ row1.place(named["reset"]["xmdm"])
 # The detector's signal path and tail sit in row 1, so its fast nodes stay
 # short tracks and only trig crosses to the one-shot. The pair's two inputs
 # are placed side by side.
-fast = ["xmin", "xmref", "xmla", "xmlb", "xmma", "xmpc", "xmpx", "xmmb", "xmsp", "xmsn",
-        "xmp2", "xmn2", "xmp3", "xmn3", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6"]
+fast = ["xmin", "xmref", "xmla", "xmlb", "xmgn", "xmgp1", "xmgp2", "xmgp3",
+        "xmp2", "xmn2", "xmp3", "xmn3", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6",
+        "xmt7", "xmt8"]
 for name in fast:
     row1.place(named["detect"][name])
 
