@@ -22,6 +22,13 @@ and extracted. The input multiplexer stays a schematic, and the counter is
 synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock
 OpenROAD flow.
 
+The tables and plots of sections 3 onwards were generated from the
+clean-clone CI of commit f46e3a2 and make model on it, before the detector
+on the standard devices, the drain switch and the binary trim array. They
+were not generated again for this design, because make model was not run on
+it. The README gives the figures of the present design with the run that
+made each.
+
 2. Pins
 =======
 

@@ -377,3 +377,15 @@ out. Each row names the test or run that covers it.
      - Every transient of the core sets gmin to 1e-15 (design notes,
        note 1.28).
      - linearity bench
+   * - U9
+     - The first detector on the standard devices met its lag on the
+       schematic, but its minimum mirrors in weak inversion spread the trip
+       by 35 mV to 38 mV over mismatch, and on the drawn core two of ten
+       samples fired continuously.
+     - high
+     - One mirror in strong inversion and a pair of 8/0.5 um cut the spread
+       to 4.0 mV, at a lag of 12 ns to 16 ns. The nonlinearity, q_rise and
+       detector_lag rows stay open with their figures (design notes,
+       note 1.30).
+     - trimrange bench over ten samples at every corner; detector bench
+       (rows detector_lag and detector_trip), planted fault bias_from_vbdi

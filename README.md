@@ -30,11 +30,11 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 | Cell | Ports | Function |
 |---|---|---|
 | tally_di | in out vbdi vss | common-gate input device, 40/0.5 in 8 fingers |
-| tally_capdac | top trim0..trim4 vdd vss | MIM base and 31 switched units of 2.05 um, 5-bit binary trim |
-| tally_detect | in vref out vdd vss | replica-referenced starved inverter on low-threshold input units, and three inverters, out low when tripped |
+| tally_capdac | top vrst trim0..trim4 vdd vss | MIM base and 31 units of 1.38 um, each switching its own plate between VRST (on) and INT (off), 5-bit binary trim |
+| tally_detect | in vref out vdd vss | PMOS pair of INT against VBDI with its tail biased in strong inversion from VDD, an NMOS mirror load, a gain stage and two inverters, out low when tripped |
 | tally_reset | trig int drain vrst vbdi pulse vdd vss | one-shot whose width and hold-off come from one NMOS pull-down and gate-capacitor element, 9/0.5 reset switch, half-size dummy, drain switch that holds the input device's drain off INT during the reset, PULSE driver (vbdi is no longer used inside) |
 | tally_mux | pd tin test vbdi vrst out vdd vss | transmission gates, TIN when TEST is high, photodiode dump to VRST |
-| tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, trim array, detector, reset and local decoupling, drawn |
+| tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, drain switch, trim array, detector, reset and local decoupling, drawn |
 | tally_afe | pd tin test vbdi vrst trim0..trim4 pulse vdd vss | core and multiplexer |
 | tally_counter | clk rst_n pulse k[3:0] count[15:0] frame ovf | 22-bit Gray count of PULSE, frame capture and difference |
 | tally_model | i_in trim[4:0] pulse | real-number model of the core in Verilator, its parameters from block runs on the extracted core |
@@ -43,14 +43,16 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 
 tally_core is drawn by one klayout.db script, `layout/tally_core.py`, which
 reads the device sizes from the cells' schematics. The 31 trim units are
-identical 3.55 x 3.83 um tiles, each with its MIM on top and its two plate
-switches underneath, in a common-centroid array around the base with a ring of
-dummy tiles. The devices on INT (input device, reset switch beside its dummy,
-and the detector's four input units with its replica in the middle) sit in the
-first logic row under the array, with the rest of the detector beside them so
-that its starved node stays short, and the one-shot sits in the second row.
-The core is 109 x 69 um and passes DRC (KLayout and Magic) and LVS (Magic and
-netgen).
+identical 2.88 x 3.16 um tiles, each with its MIM on top and its two plate
+switches underneath, in a common-centroid array around the base. Units
+alternate with dummy tiles whose plates are both on INT, so every unit sees
+the same neighbours at every code, and the VRST and INT lines of each band
+cross the whole row. The devices on INT (input device, drain switch, reset
+switch beside its dummy, and the detector's pair) sit in the first logic row
+under the array with the detector's signal path and tail, the one-shot sits
+in the second row, and the detector's bias stack of 120 um of triode channel
+takes the third and fourth rows. The core is 112 x 88 um and passes DRC
+(KLayout and Magic) and LVS (Magic and netgen).
 
 ![tally_core layout](doc/layout_core.png)
 
