@@ -19,11 +19,15 @@ module tally_model (
     // replaced by a plusarg of the same name, which the model bench does with
     // the figures of its own block runs at the corner being judged.
 
-    // Capacitance run: INT ramped by 500 nA at code 0 and at each group
-    // alone. Every unit has its own switches, so the groups add up and the
-    // capacitance of a code is the base and the groups that are on.
-    real c_base     = 247.5e-15;    // F
-    real c_group[5] = '{4.8e-15, 12.0e-15, 33.5e-15, 57.9e-15, 114.9e-15};
+    // Capacitance run: INT ramped by 500 nA at every code. The groups do not
+    // add up exactly (code 12 holds 5 fF less than codes 4 and 8 less code 0),
+    // and group 0 adds nothing at codes 15, 23 and 31, so the model takes the
+    // capacitance of each code as it was measured.
+    real c_code[32] = '{
+        247.5e-15, 252.3e-15, 259.5e-15, 261.2e-15, 281.0e-15, 285.2e-15, 290.4e-15, 290.7e-15,
+        305.4e-15, 310.0e-15, 317.1e-15, 318.6e-15, 333.5e-15, 337.5e-15, 341.9e-15, 341.5e-15,
+        362.4e-15, 366.7e-15, 374.1e-15, 375.1e-15, 393.9e-15, 397.5e-15, 402.9e-15, 402.3e-15,
+        413.2e-15, 417.2e-15, 424.6e-15, 425.2e-15, 438.2e-15, 441.5e-15, 445.8e-15, 444.3e-15};
 
     // Detector runs: one ramp from mid-swing to the first reset at each of
     // 2 nA, 20 nA, 200 nA and 1 uA, at code 16. The fire level is the charge
@@ -58,9 +62,8 @@ module tally_model (
     real t_holdoff  = 18.41e-9;     // s, shortest PULSE period
 
     initial begin
-        void'($value$plusargs("c_base=%e", c_base));
-        for (int group = 0; group < 5; group++)
-            void'($value$plusargs($sformatf("c_group%0d=%%e", group), c_group[group]));
+        for (int code = 0; code < 32; code++)
+            void'($value$plusargs($sformatf("c_code%0d=%%e", code), c_code[code]));
         void'($value$plusargs("rate0=%e", rate0));
         void'($value$plusargs("rate1=%e", rate1));
         void'($value$plusargs("rate2=%e", rate2));
@@ -88,10 +91,7 @@ module tally_model (
     // -------------------------------------------------------------------------
 
     function automatic real capacitance(input logic [4:0] code);
-        real c = c_base;
-        for (int group = 0; group < 5; group++)
-            if (code[group]) c = c + c_group[group];
-        return c;
+        return c_code[code];
     endfunction
 
     // Linear in the logarithm of the ramp rate between the measured rates,

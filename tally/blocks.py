@@ -15,9 +15,8 @@ ROOT = spice.ROOT
 # Code of the detector runs, near the middle of the trim range
 REFERENCE_CODE = 16
 
-# Capacitance run: the base and each group alone, the current and the levels
-# the ramp is timed between
-CAP_CODES = (0, 1, 2, 4, 8, 16)
+# Capacitance run: codes, current and the levels the ramp is timed between
+CAP_CODES = tuple(range(32))
 CAP_CURRENT = 500e-9
 CAP_LEVELS = (0.72, 0.58)
 
@@ -116,7 +115,7 @@ def trim_alters(code, vdd):
 
 def capacitance_run(folder, header, netlist, vdd):
     """Capacitance on INT at each code of CAP_CODES, in farads."""
-    # Room for 600 fF, above code 16 at slow with MIM high
+    # Room for 600 fF, above code 31 at slow with MIM high (514 fF)
     tstop = 0.2 * 600e-15 / CAP_CURRENT
     control = ["save v(xcore.int)"]
     for code in CAP_CODES:

@@ -33,9 +33,7 @@ def parameters(capacitance, ramps, holdoff, leakage):
     if any(later["rate"] <= earlier["rate"] for earlier, later in zip(ramps, ramps[1:])):
         raise MeasurementError("the ramp runs are not in rising order of rate")
     c_reference = capacitance[blocks.REFERENCE_CODE]
-    result = {"c_base": capacitance[0]}
-    for bit in range(5):
-        result[f"c_group{bit}"] = capacitance[1 << bit] - capacitance[0]
+    result = {f"c_code{code}": value for code, value in capacitance.items()}
     result["v_trip"] = ramps[0]["v_fire"]
     for k, ramp in enumerate(ramps):
         result[f"rate{k}"] = ramp["rate"]
@@ -49,11 +47,6 @@ def parameters(capacitance, ramps, holdoff, leakage):
     result["i_leak"] = leakage
     result["t_holdoff"] = holdoff
     return result
-
-
-def code_capacitance(params, code):
-    """Capacitance on INT at a code: the base and the groups that are on."""
-    return params["c_base"] + sum(params[f"c_group{bit}"] for bit in range(5) if code >> bit & 1)
 
 
 def input_current(photocurrent, ramps):
@@ -183,8 +176,7 @@ def main(argv=None):
                ("trim_error_pct", 100.0 * (model_trim_charge - tester.TARGET) / tester.TARGET),
                ("nl_pct", nl_pct)]
     figures += [(f"q_{nano}n_fc", curve[nano] * 1e15) for nano in CURVE_NA]
-    figures += [(f"c_code{code_}_ff", code_capacitance(params, code_) * 1e15)
-                for code_ in (0, 16, 31)]
+    figures += [(f"c_code{code_}_ff", params[f"c_code{code_}"] * 1e15) for code_ in (0, 12, 16, 31)]
     figures += [("v_trip_mv", params["v_trip"] * 1e3)]
     figures += [(f"overshoot{k}_mv", params[f"overshoot{k}"] * 1e3) for k in (1, 2, 3)]
     figures += [(f"dead{k}_ns", (params[f"delay{k}"] + params[f"width{k}"]) * 1e9)

@@ -177,7 +177,7 @@ def test_leakage_unconverged_fails():
 # Model parameters
 # ------------------------------------------------------------------------------
 
-CAPACITANCE = {code: 250e-15 + code * 6e-15 for code in (0, 1, 2, 4, 8, 16)}
+CAPACITANCE = {code: 250e-15 + code * 6e-15 for code in range(32)}
 
 
 def ramps():
@@ -191,11 +191,8 @@ def ramps():
 
 def test_parameters_known():
     params = model.parameters(CAPACITANCE, ramps(), 18e-9, 0.1e-12)
-    assert params["c_base"] == pytest.approx(250e-15)
-    assert params["c_group0"] == pytest.approx(6e-15)
-    assert params["c_group4"] == pytest.approx(96e-15)
-    assert model.code_capacitance(params, 12) == pytest.approx(322e-15)
-    assert model.code_capacitance(params, 31) == pytest.approx(436e-15)
+    assert params["c_code0"] == pytest.approx(250e-15)
+    assert params["c_code12"] == pytest.approx(322e-15)
     assert params["v_trip"] == pytest.approx(0.528)
     assert params["overshoot2"] == pytest.approx(0.010)
     # Code 16 holds 346 fF
