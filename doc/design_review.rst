@@ -388,4 +388,4 @@ out. Each row names the test or run that covers it.
        detector_lag rows stay open with their figures (design notes,
        note 1.30).
      - trimrange bench over ten samples at every corner; detector bench
-       (rows detector_lag and detector_trip), planted fault bias_from_vbdi
+       (rows detector_lag and detector_trip), no planted fault yet
