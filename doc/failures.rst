@@ -1001,3 +1001,16 @@ corners with room for the trip spread of ten samples needs the range that
 a10 gives, so the largest step at slow stays just above 1.5%, listed as
 open. A base of a MOS capacitor to VDD would spread less than the MIM, but
 it couples the supply to INT and was not tried.
+
+1.33 Model after the new detector and the drain switch (open)
+-------------------------------------------------------------
+
+In the clean-clone CI of commit 46e92ca the model read 7.2%, 11.0% and 6.6%
+above the transistors at typical, slow and fast, against 2%. The model still
+restarts INT at one level drawn back from its ramp runs, which the drain
+switch now makes depend on the current, and its overshoot law was fitted to
+the earlier detector. The same run took the model's capacitance from the
+base and five group weights, with default weights of the earlier array, and
+the logic bench then failed one check, so that change was taken back. The
+model's restart and overshoot are to be drawn again from the block runs of
+the new core.

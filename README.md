@@ -59,87 +59,89 @@ takes the third and fourth rows. The core is 112 x 88 um and passes DRC
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit f46e3a2 (1,394 s for
-the whole CI run on 8 cores, SIGNOFF OPEN), at the corner named, with the
-bench of the row in brackets. The corners are typical (tt, 27 C, 1.8 V), slow
-(ss, 0 C, 1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view
-says what was simulated: the extracted core with the schematic multiplexer, or
-the schematic blocks alone. Where a row holds over supply, temperature or
+that `bash .ci/run` started on a clean clone of commit 46e92ca (1,228 s for
+the channel's configuration on 8 cores), at the corner named, with the bench
+of the row in brackets. That run ended SIGNOFF FAIL on the model rows, the
+logic bench and three planted faults, which the commits after it deal with
+(see below). The corners are typical (tt, 27 C, 1.8 V), slow (ss, 0 C,
+1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view says what
+was simulated: the extracted core with the schematic multiplexer, or the
+schematic blocks alone. Where a row holds over supply, temperature or
 samples, the span is given.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.18 fC | | | extracted | met |
-| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 79.99 to 80.55 fC | 79.81 to 81.57 fC | 79.84 to 79.99 fC | extracted | met |
-| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 21.6% to 27.3% | 16.4% to 23.4% | 24.9% to 29.9% | extracted | met |
-| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 24.4% to 34.4% | 44.9% to 58.0% | 7.9% to 15.9% | extracted | met |
-| Counts in one k = 3 frame at 100 nA, trim code 12 (channel) | 296 to 314 at typical, 244 to 407 | 304 | 273 | 334 | extracted | met |
+| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.16 fC | | | extracted | met |
+| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 80.02 to 80.28 fC | 79.38 to 79.62 fC | 80.07 to 80.43 fC | extracted | met |
+| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 10.5% to 14.4% | 6.4% to 10.4% | 14.3% to 17.9% | extracted | met |
+| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 19.7% to 25.2% | 32.6% to 37.2% | 7.9% to 12.8% | extracted | met |
+| Counts in one k = 3 frame at 100 nA, trim code 11 (channel) | 296 to 314 at typical, 244 to 407 | 305 | 283 | 327 | extracted | met |
 | Frame count less PULSE edges (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
 | First frame after TEST, carry error (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
-| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 2.82% | 5.73% | 1.65% | extracted | missed at typical and slow, open |
-| Offset at zero input (offset) | -40 pA to 40 pA | | | 16.25 pA | extracted | met |
+| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 3.15% | 3.56% | 3.04% | extracted | missed, open |
+| Rise of charge per count, 2 nA to 200 nA (linearity) | at most 2.5% | 7.20% | 8.14% | 8.39% | extracted | missed, open |
+| Detector lag at 200 nA (detector) | at most 5 ns | 13.3 ns | 16.4 ns | 12.1 ns | schematic | missed, open |
+| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 531.7 mV | 531.3 mV | 532.0 mV | schematic | met |
+| Offset at zero input, code 16, 0 and 31 (offset) | -40 pA to 40 pA | | | 13.48, 14.29 and 12.73 pA | extracted | met |
 | Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.30% | extracted | met |
-| Supply current at 100 nA with the counter (supply) | at most 10 uA | 8.74 uA | | | extracted | met |
-| Power-up and overload recovery to steady period (startup) | at most 100 us | 28.21 us | 26.43 us | 31.40 us | extracted | met |
-| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.44 ns | 13.95 ns | 7.55 ns | extracted | met |
-| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.75 us | 36.93 us | 43.23 us | extracted | met |
-| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.42 ns | 13.96 ns | 7.58 ns | extracted | met |
-| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.80 to 4.83 ns | 4.50 to 5.64 ns | 3.29 to 4.22 ns | extracted | met |
-| Shortest re-fire period in overload (reset) | at least 10 ns | 13.93 ns | 16.32 ns | 12.22 ns | extracted | met |
+| Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.25% to 1.28% | | | extracted | met |
+| Smallest trim step, 10 samples (trimstep) | at least 0.3% | 0.83% to 0.89% | | | extracted | met |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | 5.97 uA | | | extracted | met |
+| Power-up and overload recovery to steady period (startup) | at most 100 us | 28.98 us | 26.96 us | 32.38 us | extracted | met |
+| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.23 ns | 14.23 ns | 6.97 ns | extracted | met |
+| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.56 us | 36.48 us | 43.80 us | extracted | met |
+| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.24 ns | 14.24 ns | 6.97 ns | extracted | met |
+| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.75 to 4.52 ns | 4.45 to 5.31 ns | 3.24 to 3.94 ns | extracted | met |
+| Shortest re-fire period in overload (reset) | at least 10 ns | 14.22 ns | 16.66 ns | 12.46 ns | extracted | met |
 | Photodiode bias at 200 nA (levels) | at least 50 mV | 90.57 mV | 50.44 mV | 146.28 mV | schematic | met |
 | Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
 | Reset switch on-resistance (levels) | at most 1190 ohm | 781 ohm | 1008 ohm | 701 ohm | schematic | met |
-| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.86 | 0.81 | 0.93 | schematic | unmet |
-| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.64% | 14.56% | 4.65% | extracted | unmet |
-| Charge per count at code 16, core alone (core, `signoff/tally_core.toml`) | 64 fC to 96 fC | 86.66 fC | 97.98 fC | 78.10 fC | extracted | missed at slow, open |
-| Model against transistors at 100 nA, tester's code (model) | -2% to 2% | -0.25% | 0.01% | -0.15% | model against extracted | met |
-| Model at its own trim code at 27 C and 1.8 V, against 80 fC (model) | -1% to 1% | -0.03% | 0.35% | -0.27% | model | met |
-| Failures of the logic bench around the model (logic) | 0 | 0 | | | RTL | met |
+| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.52 | 0.50 | 0.55 | schematic | unmet |
+| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.49% | 8.38% | 7.15% | extracted | unmet |
+| Model against transistors at 100 nA (model) | -2% to 2% | 7.17% | 10.96% | 6.61% | model against extracted | missed, open |
+| Model at its own trim code, against 80 fC (model) | -1% to 1% | 0.55% | 3.13% | -0.42% | model | missed at slow, open |
 | Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
 | Routing, DRC and antenna violations of the counter (flow) | 0 | 0 | | | routed gates | met |
 | Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate (flow) | at least 0 ns | 1.23 ns | | | routed gates | met |
 | Worst hold slack, same corners (flow) | at least 0 ns | 0.17 ns | | | routed gates | met |
 
-The trim code that the tester picks at 27 C and 1.8 V on the extracted core is
-12 at typical, 8 at slow and 18 at fast. The rows of the logic bench and the
-flow are judged once, at the corners that the bench itself runs. Over ten
-fixed-seed mismatch samples at typical the model agrees with the transistors
-within -0.42% to -0.09%, but four samples miss 1% after trim, because the
-trim array steps by up to 5% (`make model` on commit f46e3a2, design notes,
-note 1.21). The datasheet in `doc/` gives every row with its plots.
+The trim step rows ran their ten samples at typical only. At slow without
+mismatch the largest step is 1.53% (trimstep bench, scratch run of this
+change), listed as open. In that run the logic bench failed one check,
+because the model then took its capacitance from the base and five group
+weights with default weights of the earlier array, and three planted faults
+did not apply or could not show. The commit after it takes the model's
+capacitance of all 32 codes again, mends the two fault patches of the trim
+array and takes out the detector's planted fault, whose patch stopped the
+detector bench instead of failing its row. The core's own configuration
+(`signoff/tally_core.toml`) ended SIGNOFF PASS in 22 s, with DRC, LVS and the
+untrimmed charge at code 16 met at every corner.
+
+The detector's lag and the model's agreement are open for the reasons in the
+design notes (notes 1.30 to 1.32). The datasheet in `doc/` still shows the
+tables and plots of the earlier design, because `make model` and
+`make datasheet` were not run on this one.
 
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
-parallel, and the sum over its runs.
+parallel, and the sum over its runs. The channel bench at fast took 686 s,
+over the 10 minutes allowed for one ngspice run (437 s on the earlier
+design). It is listed as open and was not shortened in this change.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| supply | 1 | 485 s | 485 s |
-| channel | 3 | 437 s (fast) | 1,247 s |
-| startup | 3 | 408 s (fast) | 1,095 s |
-| linearity | 3 | 267 s (fast) | 772 s |
-| model | 3 | 214 s (fast) | 486 s |
-| trim | 13 | 190 s (typical) | 1,480 s |
-| flow | 1 | 179 s | 179 s |
-| startup_dark | 3 | 137 s (fast) | 380 s |
-| reset | 3 | 104 s (fast) | 292 s |
-| trimrange | 30 | 37 s | 925 s |
-| noise | 3 | 11 s | 31 s |
-| logic | 1 | 5 s | 5 s |
-| offset, levels | 1 and 3 | under 2 s | under 2 s |
-
-The specification check took 970 s, the three planted faults 371 s, and the
-configuration of the drawn core 25 s. The longest runs of the faults are the
-model bench at fast with half the trim capacitance (217 s) and the reset
-bench at fast with the short hold-off (130 s). By the times of their run
-folders, each fault's corners ran two at a time, so the faults took about two
-of their runs end to end. With the same benches, the clean-clone CI took
-1,413 s on commit f966b2f in an earlier session, and 1,641 s on commit 54fdd35
-and 1,822 s, over the 30 minutes, on commit 1bd855c in this one; the reset
-bench's 100 nA runs and the model's block runs were then made shorter (design
-notes, note 1.27). The capacitance runs of the model bench take a 1 ns step limit, which halves their time against a 0.2 ns
-limit (5.3 s against 11.2 s for five codes at typical, scratch run) and moves
-no capacitance by more than 0.01%.
+| channel | 3 | 686 s (fast) | 2,006 s |
+| supply | 1 | 451 s | 451 s |
+| startup | 3 | 380 s (fast) | 1,085 s |
+| linearity | 3 | 231 s (fast) | 681 s |
+| model | 3 | 181 s (fast) | 506 s |
+| flow | 1 | 149 s | 149 s |
+| trim | 13 | 137 s (typical) | 1,048 s |
+| startup_dark | 3 | 117 s (fast) | 322 s |
+| reset | 3 | 82 s (typical) | 237 s |
+| trimstep | 10 | 41 s | 328 s |
+| trimrange | 30 | 35 s | 917 s |
+| logic, offset, detector, noise, levels | 1 to 3 | under 6 s | under 6 s |
 
 ## 4. Use
 
