@@ -113,7 +113,9 @@ weights with default weights of the earlier array, and three planted faults
 did not apply or could not show. The commit after it takes the model's
 capacitance of all 32 codes again, mends the two fault patches of the trim
 array and takes out the detector's planted fault, whose patch stopped the
-detector bench instead of failing its row. The core's own configuration
+detector bench instead of failing its row. The clean-clone CI of commit 0014401, with
+those changes, exited 0 in 1,294 s on 8 cores with SIGNOFF OPEN and the same
+figures but for the logic bench, which then passed. The core's own configuration
 (`signoff/tally_core.toml`) ended SIGNOFF PASS in 22 s, with DRC, LVS and the
 untrimmed charge at code 16 met at every corner.
 
