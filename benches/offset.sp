@@ -106,8 +106,8 @@ echo "known_error_pct = $&known_worst"
 * ------------------------------------------------------------------------------
 * Both ends of the trim range
 * ------------------------------------------------------------------------------
-* Every unit has one switch off between INT and VSS whatever its code, the tie
-* switch when the unit is on and the sink switch when it is off, so the
+* Every unit has one switch off between INT and VRST whatever its code, the
+* tie switch when the unit is on and the sink switch when it is off, so the
 * leakage is read at code 0 and at code 31 too.
 alter Iknown dc=0
 let high = v(trim4)[0]
