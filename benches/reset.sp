@@ -1,7 +1,7 @@
-* reset.sp: one-shot width, overload period and reset switch injection
+* reset.sp: one-shot width, overload period, restart level and drain hold
 * ==============================================================================
 * reset.sp
-* One-shot timing and reset injection of the core at the hold points
+* One-shot timing, restart and drain hold of the core at the hold points
 * ==============================================================================
 
 .include cells/tally_core.spice
@@ -25,7 +25,7 @@ Cpulse pulse 0 50f
 
 .control
 set num_threads=1
-save v(xcore.int) v(pulse)
+save v(xcore.int) v(xcore.drain) v(pulse)
 
 * ------------------------------------------------------------------------------
 * Points
@@ -47,6 +47,7 @@ let vdds[4]  = 1.85
 let width_max = 0
 let width_min = 1e3
 let period_min = 1e3
+let held_min = 1e3
 
 foreach point 0 1 2 3 4
   let temperature = temps[$point]
@@ -75,20 +76,38 @@ foreach point 0 1 2 3 4
   meas tran ton when v(pulse)=0.9 rise=2
   meas tran toff when v(pulse)=0.9 fall=2
   meas tran vend find v(xcore.int) at={toff - 1n}
-  meas tran vone find v(xcore.int) at={toff + 2n}
-  meas tran vtwo find v(xcore.int) at={toff + 4n}
+  meas tran vone find v(xcore.int) at={toff + 6n}
+  meas tran vtwo find v(xcore.int) at={toff + 10n}
   if (ton lt 0) or (toff le ton) or (vend lt 0) or (vone lt 0) or (vtwo lt 0)
     echo "error: second reset pulse at point $point was not measured"
     quit 1
   end
 
-  * The step is read on the ramp line drawn back to the falling edge.
+  * Halfway through the pulse INT is at VRST, and the input device's drain
+  * must still be at the trip level, cut off from INT by the drain switch.
+  let vint_mid = -1
+  let vdrain_mid = -1
+  meas tran vint_mid find v(xcore.int) at={(ton + toff)/2}
+  meas tran vdrain_mid find v(xcore.drain) at={(ton + toff)/2}
+  if (vint_mid lt 0) or (vdrain_mid lt 0)
+    echo "error: INT and the drain were not read during the reset at point $point"
+    quit 1
+  end
+  let held_mv = 1000*(vint_mid - vdrain_mid)
+  echo "drain_held_mv_$point = $&held_mv"
+  if held_mv lt held_min
+    let held_min = held_mv
+  end
+
+  * The step is read on the ramp line drawn back to the falling edge. It holds
+  * the switch's injection and the drain's share of INT once the drain switch
+  * closes, so INT is read after that.
   let width_ns = 1e9*(toff - ton)
   let settle_mv = 1000*(0.75 - vend)
-  let inj_mv = 1000*(0.75 - (2*vone - vtwo))
+  let restart_mv = 1000*(0.75 - (vone + 1.5*(vone - vtwo)))
   echo "width_ns_$point = $&width_ns"
   echo "settle_mv_$point = $&settle_mv"
-  echo "v_inj_mv_$point = $&inj_mv"
+  echo "v_restart_mv_$point = $&restart_mv"
   if width_ns gt width_max
     let width_max = width_ns
   end
@@ -164,5 +183,6 @@ end
 echo "width_max_ns = $&width_max"
 echo "width_min_ns = $&width_min"
 echo "min_period_ns = $&period_min"
+echo "drain_held_min_mv = $&held_min"
 .endc
 .end

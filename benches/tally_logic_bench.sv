@@ -24,8 +24,9 @@ module tally_logic_bench;
     real limit_ms  = 2000.0;                     // simulated time before the bench gives up
 
     // Overload at k = 8: below full scale, across the 65,536..131,071 band, then
-    // up to the hold-off.
-    real overload [6] = '{0.75e-6, 0.8e-6, 1.0e-6, 1.6e-6, 20.0e-6, 200.0e-6};
+    // up to the hold-off. Two steps lie below full scale, because 0.75 uA
+    // passed it once the model kept the drain's charge.
+    real overload [7] = '{0.6e-6, 0.75e-6, 0.8e-6, 1.0e-6, 1.6e-6, 20.0e-6, 200.0e-6};
 
     // -------------------------------------------------------------------------
     // Model and counter

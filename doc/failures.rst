@@ -1002,15 +1002,59 @@ a10 gives, so the largest step at slow stays just above 1.5%, listed as
 open. A base of a MOS capacitor to VDD would spread less than the MIM, but
 it couples the supply to INT and was not tried.
 
-1.33 Model after the new detector and the drain switch (open)
--------------------------------------------------------------
+1.33 Model after the new detector and the drain switch
+------------------------------------------------------
 
 In the clean-clone CI of commit 46e92ca the model read 7.2%, 11.0% and 6.6%
-above the transistors at typical, slow and fast, against 2%. The model still
-restarts INT at one level drawn back from its ramp runs, which the drain
-switch now makes depend on the current, and its overshoot law was fitted to
-the earlier detector. The same run took the model's capacitance from the
-base and five group weights, with default weights of the earlier array, and
-the logic bench then failed one check, so that change was taken back. The
-model's restart and overshoot are to be drawn again from the block runs of
-the new core.
+above the transistors at typical, slow and fast, against 2%. The model
+restarted INT at one level, drawn back from INT read 5 ns and 15 ns after
+PULSE fell and averaged over its four ramp runs. With the drain switch that
+level depends on the current. At 200 nA and 1 uA trig rose again after PULSE
+fell, so the reads caught the drain's charge coming in, and the averaged
+charge at the restart was 0.8 fC where the 2 nA ramp gave 5.6 fC. The same
+run took the model's capacitance from the base and five group weights, with
+default weights of the earlier array, and the logic bench then failed one
+check, so that change was taken back. The attempts below were made with the
+model bench at each corner on the extracted core (model error against the
+transistors at 100 nA, and the model's own trim error).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Error at typical, slow and fast
+     - Trim error at typical, slow and fast
+   * - m1
+     - Restart charge per ramp rate, read after trig has risen again and
+       PULSE has fallen
+     - -1.18%, -2.20% and -0.74%
+     - 0.19%, 0.56% and 0.35%
+   * - m2
+     - Overshoot a power of the ramp rate between the measured rates, restart
+       charge linear in the rate
+     - -1.62%, -2.63% and -1.20%
+     - -0.27%, 0.09% and -0.17%
+   * - m3
+     - INT timed through 0.71 V and 0.69 V on its new ramp and that line
+       drawn back to PULSE falling
+     - -0.24%, -0.86% and 0.02%
+     - -0.05%, 0.18% and 0.26%
+   * - m4
+     - Levels 0.67 V and 0.65 V
+     - -0.27%, -0.91% and 0.02%
+     - -0.07%, 0.17% and 0.23%
+
+After m2 the model's equations, fed the overshoot and restart of a 100 nA
+ramp run, gave 83.6 fC at code 16, and a run of three periods at 100 nA gave
+84.78 fC (scratch runs at typical). INT ramped as if it held 479 fF for about
+50 ns after the restart, where the capacitance run gives 395 fF, because the
+input device's source settles after the drain switch closes. Reads at fixed
+delays fell inside that, and timing INT through two levels below it lets the
+line carry the charge. At slow and 1 uA trig rose 7 ns after PULSE fell, the
+drain held 15 fC and the step when the switch closed was 61 mV, through
+both levels of m3, so m4 took lower ones. With the array binary the
+capacitance is again taken from the base and the group weights (codes 0, 1,
+2, 4, 8 and 16), whose sum gives code 31 within 0.2 fF of its own run. The
+logic bench's overload steps gained 0.6 uA, because 0.75 uA now passes full
+scale at k = 8.

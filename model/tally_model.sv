@@ -15,19 +15,16 @@ module tally_model (
     // Parameters
     // -------------------------------------------------------------------------
     // The defaults are the block runs of the model bench at typical on the
-    // extracted core, as first committed with the model. Every one can be
-    // replaced by a plusarg of the same name, which the model bench does with
-    // the figures of its own block runs at the corner being judged.
+    // extracted core with the drain switch, the binary array and the detector
+    // biased from VDD. Every one can be replaced by a plusarg of the same
+    // name, which the model bench does with the figures of its own block runs
+    // at the corner being judged.
 
-    // Capacitance run: INT ramped by 500 nA at every code. The groups do not
-    // add up exactly (code 12 holds 5 fF less than codes 4 and 8 less code 0),
-    // and group 0 adds nothing at codes 15, 23 and 31, so the model takes the
-    // capacitance of each code as it was measured.
-    real c_code[32] = '{
-        247.5e-15, 252.3e-15, 259.5e-15, 261.2e-15, 281.0e-15, 285.2e-15, 290.4e-15, 290.7e-15,
-        305.4e-15, 310.0e-15, 317.1e-15, 318.6e-15, 333.5e-15, 337.5e-15, 341.9e-15, 341.5e-15,
-        362.4e-15, 366.7e-15, 374.1e-15, 375.1e-15, 393.9e-15, 397.5e-15, 402.9e-15, 402.3e-15,
-        413.2e-15, 417.2e-15, 424.6e-15, 425.2e-15, 438.2e-15, 441.5e-15, 445.8e-15, 444.3e-15};
+    // Capacitance run: INT ramped by 500 nA at codes 0, 1, 2, 4, 8 and 16.
+    // Every unit has its own switches, so a code holds the base and the
+    // weight of each group that it turns on.
+    real c_base     = 328.3e-15;    // F
+    real c_group[5] = '{4.11e-15, 8.23e-15, 16.47e-15, 32.44e-15, 65.94e-15};
 
     // Detector runs: one ramp from mid-swing to the first reset at each of
     // 2 nA, 20 nA, 200 nA and 1 uA, at code 16. The fire level is the charge
@@ -35,35 +32,41 @@ module tally_model (
     // capacitance at code 16, so the detector's own input charge near its
     // trip is counted with it. The trip level is the fire level of the
     // slowest ramp, and the overshoot is how much lower the faster ones fire.
-    real rate0      = 5.519e3;      // V/s
-    real rate1      = 55.19e3;
-    real rate2      = 551.9e3;
-    real rate3      = 2.759e6;
-    real v_trip     = 0.5223;       // V
-    real overshoot1 = 2.40e-3;      // V
-    real overshoot2 = 10.05e-3;
-    real overshoot3 = 33.48e-3;
-    real delay0     = 1.91e-9;      // s, trig to PULSE rising
-    real delay1     = 1.83e-9;
-    real delay2     = 1.77e-9;
-    real delay3     = 1.74e-9;
-    real width0     = 4.33e-9;      // s, PULSE high
-    real width1     = 4.33e-9;
-    real width2     = 4.34e-9;
-    real width3     = 4.33e-9;
+    real rate0      = 5.073e3;      // V/s
+    real rate1      = 50.73e3;
+    real rate2      = 507.3e3;
+    real rate3      = 2.537e6;
+    real v_trip     = 0.5297;       // V
+    real overshoot1 = 2.05e-3;      // V
+    real overshoot2 = 13.70e-3;
+    real overshoot3 = 42.09e-3;
+    real delay0     = 2.16e-9;      // s, trig to PULSE rising
+    real delay1     = 2.08e-9;
+    real delay2     = 1.98e-9;
+    real delay3     = 1.98e-9;
+    real width0     = 4.26e-9;      // s, PULSE high
+    real width1     = 4.25e-9;
+    real width2     = 4.08e-9;
+    real width3     = 4.08e-9;
 
-    // Same runs: VRST, and INT on its ramp line drawn back to PULSE falling
-    // as the charge the switch leaves drawn from INT
+    // Same runs: VRST, and the charge that INT gives up as it restarts (the
+    // reset switch's own, the drain's share once the drain switch closes and
+    // the photocurrent held on the drain meanwhile), from INT on its new ramp
+    // drawn back to PULSE falling, as a charge at code 16
     real v_rst      = 0.75;         // V
-    real q_inj      = -0.755e-15;   // C
+    real q_start0   = 4.81e-15;     // C
+    real q_start1   = 5.09e-15;
+    real q_start2   = 6.73e-15;
+    real q_start3   = 12.58e-15;
 
     // Offset run at DC, and the overload run at 200 uA into IN
-    real i_leak     = 0.11e-12;     // A drawn from INT at zero input
-    real t_holdoff  = 18.41e-9;     // s, shortest PULSE period
+    real i_leak     = 0.39e-12;     // A drawn from INT at zero input
+    real t_holdoff  = 18.92e-9;     // s, shortest PULSE period
 
     initial begin
-        for (int code = 0; code < 32; code++)
-            void'($value$plusargs($sformatf("c_code%0d=%%e", code), c_code[code]));
+        void'($value$plusargs("c_base=%e", c_base));
+        for (int group = 0; group < 5; group++)
+            void'($value$plusargs($sformatf("c_group%0d=%%e", group), c_group[group]));
         void'($value$plusargs("rate0=%e", rate0));
         void'($value$plusargs("rate1=%e", rate1));
         void'($value$plusargs("rate2=%e", rate2));
@@ -81,7 +84,10 @@ module tally_model (
         void'($value$plusargs("width2=%e", width2));
         void'($value$plusargs("width3=%e", width3));
         void'($value$plusargs("v_rst=%e", v_rst));
-        void'($value$plusargs("q_inj=%e", q_inj));
+        void'($value$plusargs("q_start0=%e", q_start0));
+        void'($value$plusargs("q_start1=%e", q_start1));
+        void'($value$plusargs("q_start2=%e", q_start2));
+        void'($value$plusargs("q_start3=%e", q_start3));
         void'($value$plusargs("i_leak=%e", i_leak));
         void'($value$plusargs("t_holdoff=%e", t_holdoff));
     end
@@ -91,11 +97,15 @@ module tally_model (
     // -------------------------------------------------------------------------
 
     function automatic real capacitance(input logic [4:0] code);
-        return c_code[code];
+        real c;
+        c = c_base;
+        for (int group = 0; group < 5; group++)
+            if (code[group]) c += c_group[group];
+        return c;
     endfunction
 
-    // Linear in the logarithm of the ramp rate between the measured rates,
-    // held below the slowest and carried on past the fastest.
+    // Delay and width are linear in the logarithm of the ramp rate between
+    // the measured rates and held below the slowest.
     function automatic real on_rate(input real rate, input real y0, input real y1,
                                     input real y2, input real y3);
         real x, x0, x1, x2, x3;
@@ -117,14 +127,47 @@ module tally_model (
         return on_rate(rate < rate3 ? rate : rate3, y0, y1, y2, y3);
     endfunction
 
+    // The charge held on the drain while the drain switch is open grows with
+    // the photocurrent, so the restart charge is linear in the ramp rate
+    // between the measured rates and held outside them.
+    function automatic real start_charge(input real rate);
+        if (rate <= rate0) return q_start0;
+        if (rate < rate1) return q_start0 + (q_start1 - q_start0) * (rate - rate0) / (rate1 - rate0);
+        if (rate < rate2) return q_start1 + (q_start2 - q_start1) * (rate - rate1) / (rate2 - rate1);
+        if (rate < rate3) return q_start2 + (q_start3 - q_start2) * (rate - rate2) / (rate3 - rate2);
+        return q_start3;
+    endfunction
+
+    function automatic real start_level(input real rate, input logic [4:0] code);
+        return v_rst - start_charge(rate) / capacitance(code);
+    endfunction
+
+    // The overshoot is a power of the ramp rate between the measured rates,
+    // which holds both a fixed delay (power 1) and the starved node's square
+    // root law (power 1/2), and is carried on past the fastest. Below the
+    // second rate it is linear from zero at the slowest, which sets v_trip.
+    function automatic real power_between(input real rate, input real rate_a, input real y_a,
+                                          input real rate_b, input real y_b);
+        if (y_a <= 0.0 || y_b <= y_a)
+            return y_a + (y_b - y_a) * (rate - rate_a) / (rate_b - rate_a);
+        return y_a * $exp($ln(y_b / y_a) * $ln(rate / rate_a) / $ln(rate_b / rate_a));
+    endfunction
+
+    function automatic real overshoot(input real rate);
+        if (rate <= rate0) return 0.0;
+        if (rate < rate1) return overshoot1 * (rate - rate0) / (rate1 - rate0);
+        if (rate < rate2) return power_between(rate, rate1, overshoot1, rate2, overshoot2);
+        return power_between(rate, rate2, overshoot2, rate3, overshoot3);
+    endfunction
+
     function automatic real fire_level(input real rate);
-        return v_trip - on_rate(rate, 0.0, overshoot1, overshoot2, overshoot3);
+        return v_trip - overshoot(rate);
     endfunction
 
     // -------------------------------------------------------------------------
     // Channel
     // -------------------------------------------------------------------------
-    // INT falls at (i_in + i_leak) / C from VRST less the injection. It is
+    // INT falls at (i_in + i_leak) / C from its start level. It is
     // advanced in steps of at most STEP_NS, and the step that reaches the fire
     // level is cut at the crossing, so a current change takes effect within
     // one step and the ramp itself is exact.
@@ -138,7 +181,7 @@ module tally_model (
         pulse = 1'b0;
         last_rise_ns = -1.0e9;
         #0;
-        v_int = v_rst - q_inj / capacitance(trim);
+        v_int = start_level((i_in + i_leak) / capacitance(trim), trim);
 
         forever begin
             real c, rate, left_ns, rise_ns;
@@ -168,7 +211,7 @@ module tally_model (
             last_rise_ns = $realtime;
             #(1.0e9 * held_on_rate(rate, width0, width1, width2, width3));
             pulse = 1'b0;
-            v_int = v_rst - q_inj / capacitance(trim);
+            v_int = start_level(rate, trim);
         end
     end
 

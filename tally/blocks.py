@@ -16,7 +16,7 @@ ROOT = spice.ROOT
 REFERENCE_CODE = 16
 
 # Capacitance run: codes, current and the levels the ramp is timed between
-CAP_CODES = tuple(range(32))
+CAP_CODES = (0, 1, 2, 4, 8, 16)
 CAP_CURRENT = 500e-9
 CAP_LEVELS = (0.72, 0.58)
 
@@ -24,9 +24,13 @@ CAP_LEVELS = (0.72, 0.58)
 RAMP_CURRENTS = (2e-9, 20e-9, 200e-9, 1e-6)
 RAMP_START = 0.64
 
-# After PULSE falls, INT is read on its ramp at these delays and the line
-# through them is drawn back to the edge.
-START_READS = (5e-9, 15e-9)
+# After the reset, INT is timed through these levels on its new ramp, and
+# the line through them is drawn back to PULSE falling. Two things settle
+# first. The drain's charge comes in as a step when the drain switch closes,
+# 61 mV at 1 uA at slow, where trig rose 7 ns after PULSE fell. Then the
+# input device's source settles for a few time constants, and INT ramps about
+# 20% slower meanwhile, for about 50 ns at 100 nA (block runs at typical).
+START_LEVELS = (0.67, 0.65)
 
 # Overload run: trig held by 200 uA into IN
 OVERLOAD_CURRENT = 200e-6
@@ -150,6 +154,9 @@ def ramp_figures(time, v_int, v_trig, v_pulse, vdd, reference=CAP_LEVELS[1]):
     if trig.falling.size == 0:
         raise MeasurementError("trig never falls")
     t_trig = trig.falling[0]
+    released = trig.rising[trig.rising > t_trig]
+    if released.size == 0:
+        raise MeasurementError("trig never rises again after the reset")
     pulse = edges.find_edges(time, v_pulse, vdd)
     rising = pulse.rising[pulse.rising > t_trig]
     if rising.size == 0:
@@ -159,11 +166,10 @@ def ramp_figures(time, v_int, v_trig, v_pulse, vdd, reference=CAP_LEVELS[1]):
     if falling.size == 0:
         raise MeasurementError("PULSE never falls")
     t_fall = falling[0]
-    first, second = (t_fall + delay for delay in START_READS)
-    if second > time[-1]:
-        raise MeasurementError("the run ends before INT is read on its new ramp")
-    v_first, v_second = np.interp([first, second], time, v_int)
-    v_start = v_first - (v_second - v_first) * START_READS[0] / (START_READS[1] - START_READS[0])
+    upper, lower = START_LEVELS
+    t_upper = crossing_time(time, v_int, upper, after=max(t_fall, released[0]))
+    t_lower = crossing_time(time, v_int, lower, after=t_upper)
+    v_start = upper + (upper - lower) * (t_upper - t_fall) / (t_lower - t_upper)
     t_reference = crossing_time(time, v_int, reference)
     if t_reference >= t_trig:
         raise MeasurementError(f"trig falls before INT reaches {reference:g} V")
@@ -183,7 +189,7 @@ def ramp_run(folder, header, netlist, vdd, c_reference):
     """
     control = ["save v(xcore.int) v(xcore.trig) v(pulse) v(in)"]
     for current in RAMP_CURRENTS:
-        tstop = 0.2 * c_reference / current + 150e-9
+        tstop = 0.25 * c_reference / current + 150e-9
         # 0.5 mV a step, at most 20 ns: at 2 nA, limits of 5, 10 and 20 ns
         # against 2 ns moved the ramp's time to the trip by less than 0.005%,
         # and 20 ns took 3 s against 25 s (scratch runs at typical).

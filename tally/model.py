@@ -33,7 +33,9 @@ def parameters(capacitance, ramps, holdoff, leakage):
     if any(later["rate"] <= earlier["rate"] for earlier, later in zip(ramps, ramps[1:])):
         raise MeasurementError("the ramp runs are not in rising order of rate")
     c_reference = capacitance[blocks.REFERENCE_CODE]
-    result = {f"c_code{code}": value for code, value in capacitance.items()}
+    result = {"c_base": capacitance[0]}
+    for group in range(5):
+        result[f"c_group{group}"] = capacitance[1 << group] - capacitance[0]
     result["v_trip"] = ramps[0]["v_fire"]
     for k, ramp in enumerate(ramps):
         result[f"rate{k}"] = ramp["rate"]
@@ -41,12 +43,20 @@ def parameters(capacitance, ramps, holdoff, leakage):
         result[f"width{k}"] = ramp["width"]
         if k:
             result[f"overshoot{k}"] = ramps[0]["v_fire"] - ramp["v_fire"]
+        # Charge that INT gives up as it restarts: the reset switch's own,
+        # the drain's share once the drain switch closes, and the photocurrent
+        # held on the drain while it was open
+        result[f"q_start{k}"] = c_reference * (blocks.V_RST - ramp["v_start"])
     result["v_rst"] = blocks.V_RST
-    result["q_inj"] = c_reference * float(np.mean([blocks.V_RST - ramp["v_start"]
-                                                  for ramp in ramps]))
     result["i_leak"] = leakage
     result["t_holdoff"] = holdoff
     return result
+
+
+def code_capacitance(params, code):
+    """Capacitance on INT at a code, from the base and the group weights."""
+    return params["c_base"] + sum(params[f"c_group{group}"] for group in range(5)
+                                  if (code >> group) & 1)
 
 
 def input_current(photocurrent, ramps):
@@ -176,12 +186,14 @@ def main(argv=None):
                ("trim_error_pct", 100.0 * (model_trim_charge - tester.TARGET) / tester.TARGET),
                ("nl_pct", nl_pct)]
     figures += [(f"q_{nano}n_fc", curve[nano] * 1e15) for nano in CURVE_NA]
-    figures += [(f"c_code{code_}_ff", params[f"c_code{code_}"] * 1e15) for code_ in (0, 12, 16, 31)]
+    figures += [(f"c_code{code_}_ff", code_capacitance(params, code_) * 1e15)
+                for code_ in (0, 12, 16, 31)]
     figures += [("v_trip_mv", params["v_trip"] * 1e3)]
     figures += [(f"overshoot{k}_mv", params[f"overshoot{k}"] * 1e3) for k in (1, 2, 3)]
     figures += [(f"dead{k}_ns", (params[f"delay{k}"] + params[f"width{k}"]) * 1e9)
                 for k in range(4)]
-    figures += [("q_inj_fc", params["q_inj"] * 1e15), ("i_leak_pa", params["i_leak"] * 1e12),
+    figures += [(f"q_start{k}_fc", params[f"q_start{k}"] * 1e15) for k in range(4)]
+    figures += [("i_leak_pa", params["i_leak"] * 1e12),
                 ("holdoff_ns", params["t_holdoff"] * 1e9)]
     return figures
 

@@ -57,13 +57,21 @@ def test_crossing_after():
 # Detector and one-shot
 # ------------------------------------------------------------------------------
 
-def one_reset(t_trig=100e-9, delay=2e-9, width=4e-9, slope=1e6, v_start=0.752):
-    """INT ramps, trig falls at t_trig, PULSE follows, INT restarts at v_start."""
-    time = np.arange(0.0, 200e-9, 0.01e-9)
+def one_reset(t_trig=100e-9, delay=2e-9, width=4e-9, slope=1e6, v_start=0.752, release=1e-9,
+              step=0.0):
+    """INT ramps, trig falls at t_trig, PULSE follows, INT restarts at v_start.
+
+    Trig rises again release after PULSE rises. INT holds VRST until then and
+    falls by step when it does, as when the drain switch closes, so v_start
+    holds the step drawn back to PULSE falling.
+    """
+    time = np.arange(0.0, 300e-9, 0.01e-9)
     t_rise, t_fall = t_trig + delay, t_trig + delay + width
+    t_release = t_rise + release
+    restart = v_start + step - slope * (time - t_fall) - np.where(time >= t_release, step, 0.0)
     v_int = np.where(time < t_rise, 0.62 - slope * time,
-                     np.where(time < t_fall, 0.75, v_start - slope * (time - t_fall)))
-    v_trig = np.where(time < t_trig, VDD, 0.0)
+                     np.where(time < t_fall, 0.75, restart))
+    v_trig = np.where((time >= t_trig) & (time < t_release), 0.0, VDD)
     v_pulse = np.where((time >= t_rise) & (time < t_fall), VDD, 0.0)
     return time, v_int, v_trig, v_pulse
 
@@ -84,6 +92,25 @@ def test_ramp_figures_other_values():
     assert figures["delay"] == pytest.approx(5e-9, abs=0.02e-9)
     assert figures["width"] == pytest.approx(3e-9, abs=0.02e-9)
     assert figures["v_start"] == pytest.approx(0.745, abs=2e-5)
+
+
+def test_ramp_figures_late_release():
+    # Trig rises 6 ns after PULSE falls and INT steps down by 15 mV then.
+    # Reads at fixed delays after PULSE would straddle the step.
+    figures = blocks.ramp_figures(*one_reset(release=10e-9, step=0.015, v_start=0.736), VDD)
+    assert figures["v_start"] == pytest.approx(0.736, abs=2e-5)
+    early = blocks.ramp_figures(*one_reset(release=1e-9, step=0.015, v_start=0.736), VDD)
+    assert early["v_start"] == pytest.approx(0.736, abs=2e-5)
+    # A step of 61 mV, as at 1 uA at slow
+    large = blocks.ramp_figures(*one_reset(release=11e-9, step=0.061, v_start=0.689), VDD)
+    assert large["v_start"] == pytest.approx(0.689, abs=2e-5)
+
+
+def test_ramp_figures_trig_held_fails():
+    time, v_int, v_trig, v_pulse = one_reset()
+    v_trig = np.where(time < 100e-9, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        blocks.ramp_figures(time, v_int, v_trig, v_pulse, VDD)
 
 
 def test_ramp_figures_swapped_trig_fails():
@@ -177,7 +204,7 @@ def test_leakage_unconverged_fails():
 # Model parameters
 # ------------------------------------------------------------------------------
 
-CAPACITANCE = {code: 250e-15 + code * 6e-15 for code in range(32)}
+CAPACITANCE = {code: 250e-15 + code * 6e-15 for code in (0, 1, 2, 4, 8, 16)}
 
 
 def ramps():
@@ -191,13 +218,26 @@ def ramps():
 
 def test_parameters_known():
     params = model.parameters(CAPACITANCE, ramps(), 18e-9, 0.1e-12)
-    assert params["c_code0"] == pytest.approx(250e-15)
-    assert params["c_code12"] == pytest.approx(322e-15)
+    assert params["c_base"] == pytest.approx(250e-15)
+    assert params["c_group3"] == pytest.approx(48e-15)
+    assert model.code_capacitance(params, 0) == pytest.approx(250e-15)
+    assert model.code_capacitance(params, 12) == pytest.approx(322e-15)
+    assert model.code_capacitance(params, 31) == pytest.approx(436e-15)
     assert params["v_trip"] == pytest.approx(0.528)
     assert params["overshoot2"] == pytest.approx(0.010)
     # Code 16 holds 346 fF
-    assert params["q_inj"] == pytest.approx(346e-15 * -0.002)
+    assert params["q_start0"] == pytest.approx(346e-15 * -0.003)
+    assert params["q_start3"] == pytest.approx(0.0)
     assert params["t_holdoff"] == pytest.approx(18e-9)
+
+
+def test_code_capacitance_by_bit():
+    # Weights that are not binary, so a swapped bit order shows
+    measured = {0: 250e-15, 1: 255e-15, 2: 262e-15, 4: 275e-15, 8: 300e-15, 16: 350e-15}
+    params = model.parameters(measured, ramps(), 18e-9, 0.0)
+    assert model.code_capacitance(params, 5) == pytest.approx(280e-15)
+    assert model.code_capacitance(params, 10) == pytest.approx(312e-15)
+    assert model.code_capacitance(params, 17) == pytest.approx(355e-15)
 
 
 def test_parameters_out_of_order_fails():
