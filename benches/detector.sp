@@ -18,15 +18,17 @@ XCvbdi  vbdi 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ------------------------------------------------------------------------------
 * One detector and its one-shot, whose switch resets the ramp, so the three
 * ramps see the same mismatch sample and the run goes quiet after the trip.
-.param ramp=2n start=0.537
+.param ramp=2n start=0.56
 Cint int 0 364f
 Iramp int 0 {ramp}
 Xdet int vbdi trig vdd 0 tally_detect
 Xrst trig int int vrst vbdi pulse vdd 0 tally_reset
 Cpulse pulse 0 50f
 
-* Each ramp starts far enough above the trip (525 mV to 531 mV over the
-* corners) to reach its steady slope before it.
+* Each ramp starts above the trip row's 550 mV and runs to about 450 mV, so a
+* sample anywhere in the row, or well outside it, is measured. The 2 nA ramp once started at
+* 537 mV and ended near 524 mV, and samples that tripped lower stopped the
+* bench.
 .ic v(int)={start} v(xrst.q)=0
 
 .control
@@ -36,27 +38,27 @@ save v(int) v(xrst.q)
 * ------------------------------------------------------------------------------
 * Trip on each ramp
 * ------------------------------------------------------------------------------
+* The step limit is under 0.03 mV of ramp at 20 and 200 nA. With 2 ns at 200 nA
+* the lag read about 2 ns short (scratch runs at a 0.05 ns limit).
 foreach rate 2 20 200
   if $rate = 2
     alterparam ramp=2n
-    alterparam start=0.537
-    set start_level = 0.537
-    set tstop = 2.6u
+    set tstop = 20.5u
+    set tmax = 2n
   end
   if $rate = 20
     alterparam ramp=20n
-    alterparam start=0.542
-    set start_level = 0.542
-    set tstop = 0.8u
+    set tstop = 2.1u
+    set tmax = 0.2n
   end
   if $rate = 200
     alterparam ramp=200n
-    alterparam start=0.56
-    set start_level = 0.56
-    set tstop = 0.15u
+    set tstop = 0.25u
+    set tmax = 0.05n
   end
+  set start_level = 0.56
   reset
-  tran 0.02n $tstop 0 2n
+  tran 0.02n $tstop 0 $tmax
 
   * The trip is taken where the one-shot's latch sets. Once INT is reset,
   * trig rises again, often before it has fallen through half the supply.

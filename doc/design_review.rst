@@ -389,3 +389,26 @@ out. Each row names the test or run that covers it.
        note 1.30).
      - trimrange bench over ten samples at every corner; detector bench
        (rows detector_lag and detector_trip), no planted fault yet
+   * - U10
+     - The model restarted INT at one level averaged over its ramp runs, read
+       at fixed delays after PULSE. With the drain switch the restart charge
+       grows with the current, trig can rise after PULSE has fallen, and the
+       input device's source settles for about 50 ns at 100 nA, so the model
+       read 6.6% to 11.0% high.
+     - high
+     - Restart charge per ramp rate, from the line of the new ramp timed
+       through 0.67 V and 0.65 V and drawn back to PULSE falling, linear in
+       the rate between the runs. The model then reads -0.27%, -0.91% and
+       0.02% against the transistors at typical, slow and fast (design
+       notes, note 1.33).
+     - model bench at every corner (rows model_agreement and model_trim);
+       the block runs' own tests
+   * - U11
+     - Nothing checked that the drain switch opens during the reset. A
+       switch that never opens loses the photocurrent of the reset again and
+       changes only the curve, whose rows are open.
+     - medium
+     - The reset bench reads the input device's drain halfway through every
+       reset, at least 150 mV below INT (262 mV to 264 mV at typical and
+       slow, scratch runs of the reset bench).
+     - reset bench (row drain_held), planted fault drain_switch_shorted

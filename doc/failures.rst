@@ -918,6 +918,36 @@ at 2 nA, as time on the 200 nA ramp, on the schematic.
        bench of this change; 4.0 mV spread
      - detector bench, scratch mismatch deck
 
+   * - 9
+     - Attempt 8 with PMOS cascodes of 0.42/0.5 um, gates on VSS, between
+       the pair and the mirror, a clamp on a fed from the tail, the gain
+       stage's NMOS at 0.15 um and a trickle into the mirror's diode,
+       4.4 uA at typical
+     - 3.1, 4.4 and 3.5 ns at a 2 ns step limit, 4.0, 6.4 and 5.5 ns at
+       0.05 ns; trip spread of 5.8 mV to 8.3 mV (static sweeps); on the
+       extracted core nonlinearity 1.63% at typical and 2.05% at slow, q_rise
+       4.29% and 4.85%
+     - detector and linearity benches, scratch decks (helper worktree)
+   * - 9a
+     - Attempt 9 with the clamp and gain devices at 0.84/0.3 um, mirror
+       0.84/6 um and ten tail units, 5.3 uA
+     - 5.5 ns to 6.4 ns at 0.05 ns; the clamp's margin spread falls from
+       about 85 mV to 18 mV
+     - scratch decks
+
+Attempt 9 was not taken into the core. Its clamp and gain stage are
+minimum devices whose margin to the gain stage's trip spreads by about
+85 mV (one sigma), so roughly one part in a hundred would hold trig
+asserted, and its trip spreads half as much again as attempt 8's, which the
+trim range cannot absorb. Attempt 9a removes the first risk at a lag above
+5 ns and was not run on the core. Both showed that the detector bench's
+2 ns step limit read the lag about 2 ns short at 200 nA, and that its 2 nA
+ramp ended near 524 mV, so samples that tripped lower stopped the bench.
+The bench now steps at most 0.05 ns on the 200 nA ramp and runs every ramp
+from 560 mV to about 450 mV. Attempt 8 then reads 14.2, 16.5 and 12.8 ns at
+typical, slow and fast, and ten samples at typical trip with a spread of
+4.0 mV, all of them measured.
+
 Attempt 6 met the lag on the schematic but its minimum mirrors, each in weak
 inversion, add current errors of tens of percent, and some parts never
 released trig. Across the single-finger variants the product of the squared
@@ -992,14 +1022,19 @@ capacitance at codes 0 and 31 at typical).
    * - a10
      - Unit 1.38 um, base 8.35 x 3.9 um
      - 1.24%, 1.53% and 1.04%
+   * - a11
+     - Unit 1.34 um, base 8.35 x 3.75 um
+     - at most 1.48% over ten samples at each corner, but ten samples at
+       fast left 2.9% of high spare (scratch runs of the trimstep and
+       trimrange benches)
 
 The MIM's edge term is 0.03, 0.19 and 0.35 fF/um at cap low, typical and
 high, so a 1.38 um unit spreads about 27% either way over the corners while
 the 250 fF of devices and wiring on INT spread by 3%. The step at slow is
 therefore about 1.25 times the step at typical. The closure at both MIM
 corners with room for the trip spread of ten samples needs the range that
-a10 gives, so the largest step at slow stays just above 1.5%, listed as
-open. A base of a MOS capacitor to VDD would spread less than the MIM, but
+a10 gives (a11 is 3% narrower and misses it), so the largest step at slow
+stays just above 1.5%, listed as open. A base of a MOS capacitor to VDD would spread less than the MIM, but
 it couples the supply to INT and was not tried.
 
 1.33 Model after the new detector and the drain switch
