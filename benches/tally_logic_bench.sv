@@ -24,9 +24,9 @@ module tally_logic_bench;
     real limit_ms  = 2000.0;                     // simulated time before the bench gives up
 
     // Overload at k = 8: below full scale, across the 65,536..131,071 band, then
-    // up to the hold-off. Two steps lie below full scale, because 0.75 uA
-    // passed it once the model kept the drain's charge.
-    real overload [7] = '{0.6e-6, 0.75e-6, 0.8e-6, 1.0e-6, 1.6e-6, 20.0e-6, 200.0e-6};
+    // up to the hold-off. One of the first three steps lands within 8,192
+    // counts below full scale for any charge per count from 72 fC to 102 fC.
+    real overload [8] = '{0.6e-6, 0.68e-6, 0.75e-6, 0.8e-6, 1.0e-6, 1.6e-6, 20.0e-6, 200.0e-6};
 
     // -------------------------------------------------------------------------
     // Model and counter

@@ -1091,5 +1091,11 @@ drain held 15 fC and the step when the switch closed was 61 mV, through
 both levels of m3, so m4 took lower ones. With the array binary the
 capacitance is again taken from the base and the group weights (codes 0, 1,
 2, 4, 8 and 16), whose sum gives code 31 within 0.2 fF of its own run. The
-logic bench's overload steps gained 0.6 uA, because 0.75 uA now passes full
-scale at k = 8.
+weights' defaults were first written as an unpacked array with its
+plusargs read in a loop, and the Verilator build of the model then gave
+69.89 fC at 100 nA at every code, the base alone, though plusargs still
+set the weights. That is why the logic bench failed in the run of commit
+46e92ca. The weights are now five scalars like the other parameters, and
+the logic bench's overload ladder has three steps below full scale, so one
+lands within 8,192 counts of it for any charge per count from 72 fC to
+102 fC.

@@ -24,7 +24,11 @@ module tally_model (
     // Every unit has its own switches, so a code holds the base and the
     // weight of each group that it turns on.
     real c_base     = 328.3e-15;    // F
-    real c_group[5] = '{4.11e-15, 8.23e-15, 16.47e-15, 32.44e-15, 65.94e-15};
+    real c_group0   = 4.11e-15;
+    real c_group1   = 8.23e-15;
+    real c_group2   = 16.47e-15;
+    real c_group3   = 32.44e-15;
+    real c_group4   = 65.94e-15;
 
     // Detector runs: one ramp from mid-swing to the first reset at each of
     // 2 nA, 20 nA, 200 nA and 1 uA, at code 16. The fire level is the charge
@@ -65,8 +69,11 @@ module tally_model (
 
     initial begin
         void'($value$plusargs("c_base=%e", c_base));
-        for (int group = 0; group < 5; group++)
-            void'($value$plusargs($sformatf("c_group%0d=%%e", group), c_group[group]));
+        void'($value$plusargs("c_group0=%e", c_group0));
+        void'($value$plusargs("c_group1=%e", c_group1));
+        void'($value$plusargs("c_group2=%e", c_group2));
+        void'($value$plusargs("c_group3=%e", c_group3));
+        void'($value$plusargs("c_group4=%e", c_group4));
         void'($value$plusargs("rate0=%e", rate0));
         void'($value$plusargs("rate1=%e", rate1));
         void'($value$plusargs("rate2=%e", rate2));
@@ -97,11 +104,9 @@ module tally_model (
     // -------------------------------------------------------------------------
 
     function automatic real capacitance(input logic [4:0] code);
-        real c;
-        c = c_base;
-        for (int group = 0; group < 5; group++)
-            if (code[group]) c += c_group[group];
-        return c;
+        return c_base + (code[0] ? c_group0 : 0.0) + (code[1] ? c_group1 : 0.0)
+                      + (code[2] ? c_group2 : 0.0) + (code[3] ? c_group3 : 0.0)
+                      + (code[4] ? c_group4 : 0.0);
     endfunction
 
     // Delay and width are linear in the logarithm of the ramp rate between
