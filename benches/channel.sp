@@ -10,7 +10,7 @@
 .include benches/trim_code.inc
 * The solver's gmin across each of the hundred junctions on INT drew about
 * 60 pA from it, which read as 3% low charge per count at 2 nA.
-.option method=gear trtol=1 gmin=1e-15
+.option method=gear trtol=1 gmin=1e-15 reltol=2e-3
 
 Xsupply vdd 0 tally_supply
 Xrefs   vbdi vrst 0 tally_refs
@@ -75,8 +75,10 @@ save v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2) v(count3) v(count4)
 
 * Baseline at the third clock edge, frame edge at the 11th, strobe two clock
 * periods later. The 4 ns step limit reads the PULSE period 0.24% short of a
-* 1.6 ns limit, under one count in a frame, at 0.7 of the run time.
-tran 0.1n 370u 0 4n
+* 1.6 ns limit, under one count in a frame. An 8 ns limit with reltol 2e-3
+* moved it by 0.015% more and took 18% less time, which keeps the run within
+* 10 minutes in CI (scratch runs of the first 120 us at fast).
+tran 0.1n 370u 0 8n
 wrdata channel.dat v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2)
 + v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
 + v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)

@@ -22,12 +22,8 @@ and extracted. The input multiplexer stays a schematic, and the counter is
 synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock
 OpenROAD flow.
 
-The tables and plots of sections 3 onwards were generated from the
-clean-clone CI of commit f46e3a2 and make model on it, before the detector
-on the standard devices, the drain switch and the binary trim array. They
-were not generated again for this design, because make model was not run on
-it. The README gives the figures of the present design with the run that
-made each.
+The tables and plots of sections 3 onwards are generated from one
+clean-clone CI run and one ``make model`` run, which each caption names.
 
 2. Pins
 =======
@@ -163,46 +159,47 @@ flow (section 8). Only a row whose limit is printed as stretch gates nothing.
 
 .. include:: generated/rows.rst
 
-Two rows are missed and stay open. The nonlinearity from 2 nA to 200 nA comes
-from the detector's delay, which adds a charge that grows with the current
-(design notes, note 1.3, five attempts). The charge per count of the core
-alone at code 16 is 2% above its limit at slow and 0 C (design notes, note
-1.13). Both are listed with their reasons as open items of the sign-off.
+The nonlinearity from 2 nA to 200 nA is missed and stays open. It comes
+from the detector's lag of 13 ns to 17 ns on the 200 nA ramp, which lowers
+the fire level as the current grows (design notes, notes 1.3 and 1.30, nine
+attempts). The rows of the project's own on the same cause (q_rise and
+detector_lag) are missed with it. All three are listed with their reasons as
+open items of the sign-off.
 
 5. Charge per count
 ===================
 
-The charge per count is the photocurrent times the mean PULSE period. It is
-set by the capacitance on INT at the trim code times the swing from VRST to
-the detector's fire level, plus the current times the dead time of each
-reset:
+The charge per count is the photocurrent times the mean PULSE period. A
+switch cuts the input device's drain off INT from the detector's decision
+until the reset switch is off, and the photocurrent of that time is held on
+the drain and given to INT afterwards. The charge per count is then the
+capacitance on INT without the drain, C_INT, times the swing from VRST to
+the level at which the drain switch opens, plus the reset switch's own
+charge:
 
-   Q = C(code) (VRST - V_inj - V_fire(dV/dt)) + I t_dead(dV/dt)
+   Q = C_INT(code) (VRST - V_fire(dV/dt)) + Q_switch
 
-The fire level falls below the trip level as the ramp gets faster, because the
-detector takes longer than its input's slope allows, and the dead time adds a
-charge that grows with the current. Both make the charge per count rise with
-the current, which is the nonlinearity of section 4.
+The fire level falls below the trip level as the ramp gets faster, because
+the detector takes longer than its input's slope allows. That makes the
+charge per count rise with the current, which is the nonlinearity of
+section 4.
 
 .. include:: generated/charge_per_count.rst
 
-From 2 nA to 500 nA the model and the extracted core agree within about 1%
-at every corner. At 1 nA the extracted core reads about 4% below the model
-(the model runs and the signoff run named in the figure). The linearity run
-at 1 nA lasts about 1 ms, little more than the 0.7 ms that the photodiode
-node takes to settle at that current, but that cause has not been checked
-with a longer run.
+From 1 nA to 500 nA the model reads within 0.6% of the extracted core at
+typical and fast, and 0.6% to 1.3% below it at slow (the runs named in the
+figure).
 
 6. Trim
 =======
 
 The tester forces 100 nA into TIN with TEST high, at 27 C and 1.8 V, measures
 the PULSE period at trial codes and picks the measured code whose charge per
-count is nearest 80 fC. The trim groups do not step in binary ratios on the
-extracted core, and the largest steps (code 7 to 8, and code 11 to 12) are
-about 5% of 80 fC, so some parts can miss the 1% after trim (design notes,
-notes 1.21 and 1.22). Over ten mismatch samples at typical, four miss it
-(section 9).
+count is nearest 80 fC. Every trim unit switches its own plate between VRST
+and INT, so the array steps in binary. Its step is about 1.25% of the
+capacitance at typical and about 1.5% at slow, so nearest-code trim lands
+within about 0.75% of 80 fC. Over ten mismatch samples at typical every part
+trims to within 1% (section 9).
 
 .. include:: generated/trim_codes.rst
 
@@ -266,10 +263,14 @@ flow_setup and flow_hold of section 4.
 
 A real-number SystemVerilog model of the integrator, detector and one-shot
 runs in Verilator. INT falls at the photocurrent plus leakage over the
-capacitance of the trim code, from VRST less the switch's injection. The
-detector fires at the trip level less an overshoot that depends on the ramp
-rate, and PULSE rises a delay later and stays high for the pulse width. The
-one-shot never fires again within its hold-off.
+capacitance of the trim code, which is the base plus the weight of every
+group that the code turns on. It starts from VRST less a restart charge over
+that capacitance. The detector fires at the trip level less an overshoot
+that is a power of the ramp rate between the measured rates, and PULSE rises
+a delay later and stays high for the pulse width. The restart charge holds
+the reset switch's own charge, the drain's share of INT once the drain switch
+closes and the photocurrent held on the drain meanwhile, so it is linear in
+the ramp rate. The one-shot never fires again within its hold-off.
 
 The model's parameters come from block runs on the extracted core at the
 corner being judged, as the following table lists.
@@ -280,16 +281,18 @@ corner being judged, as the following table lists.
 
    * - Parameter
      - Block run
-   * - Capacitance of each code
-     - INT ramped by 500 nA into IN at each of the 32 codes, timed between
-       0.72 V and 0.58 V
+   * - Base and group weights
+     - INT ramped by 500 nA into IN at codes 0, 1, 2, 4, 8 and 16, timed
+       between 0.72 V and 0.58 V
    * - Trip level and overshoot, delay and width
      - one ramp from mid-swing to the first reset at 2 nA, 20 nA, 200 nA and
        1 uA at code 16. The fire level is the charge from 0.58 V to the fall
        of trig, on the capacitance at code 16, so the detector's own input
        charge near its trip is included
-   * - Injection
-     - the same runs, INT on its new ramp drawn back to the fall of PULSE
+   * - Restart charge
+     - the same runs, INT timed through 0.67 V and 0.65 V on its new ramp,
+       after the drain's charge has come in and the input device's source
+       has settled, and that line drawn back to the fall of PULSE
    * - Leakage
      - INT held at DC at five points across its swing with 1 nA on the
        photodiode, less the 1 nA
@@ -307,10 +310,10 @@ fixed-seed mismatch samples, and the logic bench's frames.
 .. include:: generated/model.rst
 
 In the logic bench the model runs at code 16 with its typical parameters,
-where its charge per count is 86.69 fC. Its frames at 100 nA hold 281 or 282
-counts at k = 3 and 9,011 or 9,012 at k = 8, against 281.6 and 9,011.7 from
+where its charge per count is 84.69 fC. Its frames at 100 nA hold 288 or 289
+counts at k = 3 and 9,224 or 9,225 at k = 8, against 288.3 and 9,224.3 from
 the model's period, and every frame from k = 3 to 8 matches the PULSE edges
-that the bench counted (make model on commit f46e3a2).
+that the bench counted (logic bench of commit 6c85d58).
 
 10. Noise
 =========
@@ -323,11 +326,12 @@ three parts, which add in power:
   device and multiplexer at 100 nA, weighted by the frame's rectangular
   window (7.8125 ms) and integrated.
 * kTC on every reset, at 364 fF, times the number of resets in the frame.
-* The detector's trip noise on every reset. The output noise of the starved
-  node is taken from ``.noise`` at the trip point and integrated from 1 Hz to
-  10 GHz, which covers the node's own bandwidth, because the decision samples
-  that node as the ramp crosses it and nothing after the node limits the
-  band. It is referred to INT by the detector's gain at low frequency.
+* The detector's trip noise on every reset. The output noise of the gain
+  stage (node y) is taken from ``.noise`` at the trip point and integrated
+  from 1 Hz to 10 GHz, which covers the node's own bandwidth, because the
+  decision samples that node as the ramp crosses it and nothing after the
+  node limits the band. It is referred to INT by the detector's gain at low
+  frequency.
 
 The sum is given as a share of the signal's shot noise over the frame in row
 noise of section 4, a stretch row.
@@ -335,9 +339,11 @@ noise of section 4, a stretch row.
 11. Layout
 ==========
 
-The following figure shows the drawn core, which is 109 um by 69 um. The 31
-trim units sit in a common-centroid array around the base with a ring of
-dummies, and the devices on INT sit in the first logic row under the array.
+The following figure shows the drawn core, which is 112 um by 88 um. The 31
+trim units sit in a common-centroid array around the base, alternating with
+dummies and inside a ring of them. The devices on INT and the detector's
+signal path sit in the first logic row under the array, the one-shot in the
+second, and the detector's bias in the third and fourth.
 
 .. figure:: layout_core.png
    :alt: tally_core layout

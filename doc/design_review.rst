@@ -320,10 +320,11 @@ out. Each row names the test or run that covers it.
        detector's current. VBDI is fixed, so a current set by it falls about
        eightfold at slow.
      - high
-     - A PMOS pair with its tail biased in strong inversion from VDD ahead of
-       the starved node (3.8, 3.5 and 1.0 ns on the schematic at typical, slow
-       and fast). On the extracted core its lag is about 14 ns at typical,
-       because its nodes carry the wiring of the logic row.
+     - A PMOS pair with its tail biased in strong inversion from VDD, one
+       mirror in strong inversion and a gain stage. Its current moves by
+       about 15% over the corners, but its lag of 12.8, 14.2 and 16.5 ns at
+       fast, typical and slow still misses 5 ns (design notes, note 1.30,
+       attempts 6 to 9). Open.
      - detector bench (row detector_lag), linearity bench (rows
        nonlinearity and q_rise)
    * - U3
@@ -333,8 +334,9 @@ out. Each row names the test or run that covers it.
      - high
      - Every unit switches its own plate between VRST and INT, units
        alternate with dummies tied to INT, and the band lines cross every
-       row. The largest step is 1.14%, 1.36% and 0.98% of the capacitance at
-       typical, slow and fast, and no step falls.
+       row. The largest step is 1.24%, 1.53% and 1.04% of the capacitance at
+       typical, slow and fast, and no step falls. The step at slow stays
+       open (design notes, note 1.32).
      - trimstep bench over ten samples at every corner (rows trim_step_max
        and trim_step_min), planted fault group_lines_swapped
    * - U4
@@ -384,11 +386,11 @@ out. Each row names the test or run that covers it.
        samples fired continuously.
      - high
      - One mirror in strong inversion and a pair of 8/0.5 um cut the spread
-       to 4.0 mV, at a lag of 12 ns to 16 ns. The nonlinearity, q_rise and
+       to 4.0 mV, at a lag of 13 ns to 17 ns. The nonlinearity, q_rise and
        detector_lag rows stay open with their figures (design notes,
        note 1.30).
      - trimrange bench over ten samples at every corner; detector bench
-       (rows detector_lag and detector_trip), no planted fault yet
+       (rows detector_lag and detector_trip), planted fault mirror_ratio
    * - U10
      - The model restarted INT at one level averaged over its ramp runs, read
        at fixed delays after PULSE. With the drain switch the restart charge
@@ -412,3 +414,23 @@ out. Each row names the test or run that covers it.
        reset, at least 150 mV below INT (262 mV to 264 mV at typical and
        slow, scratch runs of the reset bench).
      - reset bench (row drain_held), planted fault drain_switch_shorted
+   * - U12
+     - The detector bench stepped at most 2 ns, which read the lag at
+       200 nA about 2 ns short, and its 2 nA ramp ended near 524 mV, so a
+       sample that tripped lower stopped the bench instead of failing the
+       trip row.
+     - medium
+     - The bench steps at most 0.05 ns on the 200 nA ramp and runs every
+       ramp from 560 mV to about 450 mV. Ten samples at typical are all
+       measured, with a spread of 4.0 mV.
+     - detector bench (rows detector_lag and detector_trip), planted fault
+       mirror_ratio, whose trip of 490 mV the bench now reads
+   * - U13
+     - A cascoded and clamped detector met the lag on the schematic, but its
+       clamp of minimum devices spreads its margin to the gain stage's trip
+       by about 85 mV, so about one part in a hundred would hold trig
+       asserted.
+     - high
+     - Not taken into the core (design notes, note 1.30, attempt 9).
+     - scratch mismatch decks of the attempt; start-up and never-stuck rows
+       for the core in use

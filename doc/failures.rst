@@ -1094,8 +1094,89 @@ capacitance is again taken from the base and the group weights (codes 0, 1,
 weights' defaults were first written as an unpacked array with its
 plusargs read in a loop, and the Verilator build of the model then gave
 69.89 fC at 100 nA at every code, the base alone, though plusargs still
-set the weights. That is why the logic bench failed in the run of commit
-46e92ca. The weights are now five scalars like the other parameters, and
+set the weights. The logic bench's failure in the run of commit 46e92ca
+fits this, but that run was not repeated. The weights are now five scalars like the other parameters, and
 the logic bench's overload ladder has three steps below full scale, so one
 lands within 8,192 counts of it for any charge per count from 72 fC to
 102 fC.
+
+1.34 Trim of ten mismatch samples
+---------------------------------
+
+With the binary array every one of ten fixed-seed mismatch samples at
+typical trims to within 1% of 80 fC on transistors. The following table
+gives each sample's codes and charges from make model on commit 89ec88b. The
+charge on transistors is the channel's through the photodiode at 100 nA at
+the tester's code. The model picked the tester's code in eight samples and
+the next code in two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Tester's code
+     - Model's code
+     - Charge on transistors at the tester's code
+     - Model at the tester's code
+     - Model at its own code, against 80 fC
+   * - 1
+     - 11
+     - 11
+     - 79.92 fC
+     - 79.73 fC
+     - -0.34%
+   * - 2
+     - 9
+     - 9
+     - 79.80 fC
+     - 79.54 fC
+     - -0.57%
+   * - 3
+     - 10
+     - 10
+     - 80.01 fC
+     - 79.75 fC
+     - -0.31%
+   * - 4
+     - 12
+     - 13
+     - 79.67 fC
+     - 79.52 fC
+     - +0.53%
+   * - 5
+     - 11
+     - 11
+     - 79.87 fC
+     - 79.63 fC
+     - -0.47%
+   * - 6
+     - 11
+     - 11
+     - 80.35 fC
+     - 80.11 fC
+     - +0.14%
+   * - 7
+     - 10
+     - 11
+     - 79.69 fC
+     - 79.46 fC
+     - +0.48%
+   * - 8
+     - 11
+     - 11
+     - 80.32 fC
+     - 80.13 fC
+     - +0.17%
+   * - 9
+     - 10
+     - 10
+     - 80.00 fC
+     - 79.72 fC
+     - -0.35%
+   * - 10
+     - 13
+     - 13
+     - 79.88 fC
+     - 79.78 fC
+     - -0.27%
+

@@ -59,13 +59,13 @@ takes the third and fourth rows. The core is 112 x 88 um and passes DRC
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit 46e92ca (1,228 s for
-the channel's configuration on 8 cores), at the corner named, with the bench
-of the row in brackets. That run ended SIGNOFF FAIL on the model rows, the
-logic bench and three planted faults, which the commits after it deal with
-(see below). The corners are typical (tt, 27 C, 1.8 V), slow (ss, 0 C,
-1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view says what
-was simulated: the extracted core with the schematic multiplexer, or the
+that `bash .ci/run` started on a clean clone of commit 727ce78 (1,222 s for
+the channel's configuration on 8 cores, 1,263 s for all of CI), at the
+corner named, with the bench of the row in brackets. That run ended SIGNOFF
+OPEN, with the open items of `signoff/pending` and one planted fault (unit_size)
+open. The corners are typical (tt, 27 C, 1.8 V), slow (ss, 0 C, 1.75 V, MIM
+high) and fast (ff, 70 C, 1.85 V, MIM low). The view says what was
+simulated: the extracted core with the schematic multiplexer, or the
 schematic blocks alone. Where a row holds over supply, temperature or
 samples, the span is given.
 
@@ -80,8 +80,8 @@ samples, the span is given.
 | First frame after TEST, carry error (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
 | Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 3.15% | 3.56% | 3.04% | extracted | missed, open |
 | Rise of charge per count, 2 nA to 200 nA (linearity) | at most 2.5% | 7.20% | 8.14% | 8.39% | extracted | missed, open |
-| Detector lag at 200 nA (detector) | at most 5 ns | 13.3 ns | 16.4 ns | 12.1 ns | schematic | missed, open |
-| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 531.7 mV | 531.3 mV | 532.0 mV | schematic | met |
+| Detector lag at 200 nA (detector) | at most 5 ns | 14.2 ns | 16.5 ns | 12.8 ns | schematic | missed, open |
+| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 531.0 mV | 530.6 mV | 531.4 mV | schematic | met |
 | Offset at zero input, code 16, 0 and 31 (offset) | -40 pA to 40 pA | | | 13.48, 14.29 and 12.73 pA | extracted | met |
 | Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.30% | extracted | met |
 | Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.25% to 1.28% | | | extracted | met |
@@ -93,57 +93,55 @@ samples, the span is given.
 | Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.24 ns | 14.24 ns | 6.97 ns | extracted | met |
 | PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.75 to 4.52 ns | 4.45 to 5.31 ns | 3.24 to 3.94 ns | extracted | met |
 | Shortest re-fire period in overload (reset) | at least 10 ns | 14.22 ns | 16.66 ns | 12.46 ns | extracted | met |
+| Input device's drain below INT halfway through the reset (reset) | at least 150 mV | 262.7 mV | 262.7 mV | 263.5 mV | extracted | met |
 | Photodiode bias at 200 nA (levels) | at least 50 mV | 90.57 mV | 50.44 mV | 146.28 mV | schematic | met |
 | Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
 | Reset switch on-resistance (levels) | at most 1190 ohm | 781 ohm | 1008 ohm | 701 ohm | schematic | met |
 | Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.52 | 0.50 | 0.55 | schematic | unmet |
 | Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.49% | 8.38% | 7.15% | extracted | unmet |
-| Model against transistors at 100 nA (model) | -2% to 2% | 7.17% | 10.96% | 6.61% | model against extracted | missed, open |
-| Model at its own trim code, against 80 fC (model) | -1% to 1% | 0.55% | 3.13% | -0.42% | model | missed at slow, open |
+| Model against transistors at 100 nA (model) | -2% to 2% | -0.27% | -0.91% | 0.02% | model against extracted | met |
+| Model at its own trim code, against 80 fC (model) | -1% to 1% | -0.07% | 0.17% | 0.23% | model | met |
 | Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
 | Routing, DRC and antenna violations of the counter (flow) | 0 | 0 | | | routed gates | met |
 | Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate (flow) | at least 0 ns | 1.23 ns | | | routed gates | met |
 | Worst hold slack, same corners (flow) | at least 0 ns | 0.17 ns | | | routed gates | met |
 
 The trim step rows ran their ten samples at typical only. At slow without
-mismatch the largest step is 1.53% (trimstep bench, scratch run of this
-change), listed as open. In that run the logic bench failed one check,
-because the model then took its capacitance from the base and five group
-weights with default weights of the earlier array, and three planted faults
-did not apply or could not show. The commit after it takes the model's
-capacitance of all 32 codes again, mends the two fault patches of the trim
-array and takes out the detector's planted fault, whose patch stopped the
-detector bench instead of failing its row. The clean-clone CI of commit 0014401, with
-those changes, exited 0 in 1,294 s on 8 cores with SIGNOFF OPEN and the same
-figures but for the logic bench, which then passed. The core's own configuration
-(`signoff/tally_core.toml`) ended SIGNOFF PASS in 22 s, with DRC, LVS and the
-untrimmed charge at code 16 met at every corner.
-
-The detector's lag and the model's agreement are open for the reasons in the
-design notes (notes 1.30 to 1.32). The datasheet in `doc/` still shows the
-tables and plots of the earlier design, because `make model` and
-`make datasheet` were not run on this one.
+mismatch the largest step is 1.53% (design notes, note 1.32), listed as
+open. The nonlinearity, q_rise and detector_lag rows are open for the
+detector's lag (note 1.30, nine attempts). The model rows are met since the
+model restarts INT from the line of its new ramp (note 1.33). The planted
+fault unit_size was open in that run, because the layout script refuses its
+build. The commits after it give that fault as the script's own refusal,
+give the model's group weights as scalars (note 1.33), and step the channel
+bench faster. The core's own configuration (`signoff/tally_core.toml`) ended
+SIGNOFF PASS in 20 s, with DRC, LVS and the untrimmed charge at code 16 met
+at every corner. The datasheet in `doc/` is generated from this run and from
+`make model` on commit 89ec88b.
 
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
-parallel, and the sum over its runs. The channel bench at fast took 686 s,
-over the 10 minutes allowed for one ngspice run (437 s on the earlier
-design). It is listed as open and was not shortened in this change.
+parallel, and the sum over its runs. The channel bench took 646 s, 642 s
+and 698 s at typical, slow and fast, over the 10 minutes allowed for one
+ngspice run. Its step limit of 8 ns and reltol of 2e-3 since then took 18%
+less time in a scratch run of its first 120 us at fast, and it stays listed
+as open until a CI run times it.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| channel | 3 | 686 s (fast) | 2,006 s |
+| channel | 3 | 698 s (fast) | 1,987 s |
 | supply | 1 | 451 s | 451 s |
-| startup | 3 | 380 s (fast) | 1,085 s |
-| linearity | 3 | 231 s (fast) | 681 s |
-| model | 3 | 181 s (fast) | 506 s |
-| flow | 1 | 149 s | 149 s |
-| trim | 13 | 137 s (typical) | 1,048 s |
-| startup_dark | 3 | 117 s (fast) | 322 s |
-| reset | 3 | 82 s (typical) | 237 s |
-| trimstep | 10 | 41 s | 328 s |
-| trimrange | 30 | 35 s | 917 s |
-| logic, offset, detector, noise, levels | 1 to 3 | under 6 s | under 6 s |
+| startup | 3 | 427 s (fast) | 1,169 s |
+| linearity | 3 | 201 s (slow) | 596 s |
+| flow | 1 | 162 s | 162 s |
+| startup_dark | 3 | 138 s (fast) | 379 s |
+| trim | 13 | 129 s (typical) | 1,002 s |
+| model | 3 | 126 s (fast) | 324 s |
+| reset | 3 | 96 s (fast) | 272 s |
+| trimstep | 10 | 46 s | 402 s |
+| trimrange | 30 | 40 s | 936 s |
+| detector | 3 | 10 s (fast) | 30 s |
+| logic, offset, noise, levels | 1 to 3 | under 6 s | under 6 s |
 
 ## 4. Use
 
@@ -201,7 +199,7 @@ the specification names is served on this machine.
 
 ## 6. Documents
 
-The datasheet, the design review findings (design review, sections 2 to 4),
+The datasheet, the design review findings (design review, sections 2 to 5),
 the design failures with the attempts on the rows still open (design notes,
 section 1) and the runs over corners, mismatch and crossing corners (corner
 runs) are in `doc/`.
