@@ -123,13 +123,15 @@ The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
 parallel, and the sum over its runs. The channel bench took 646 s, 642 s
 and 698 s at typical, slow and fast, over the 10 minutes allowed for one
-ngspice run. Its step limit of 8 ns and reltol of 2e-3 since then took 18%
-less time in a scratch run of its first 120 us at fast, and it stays listed
-as open until a CI run times it.
+ngspice run. With its step limit at 8 ns and reltol at 2e-3 it took 560 s,
+549 s and 594 s in the clean-clone CI of commit 10a3389, which exited 0 in
+1,155 s on 8 cores with SIGNOFF OPEN, every planted fault caught, and every
+figure of the table above unchanged. The fast run is within 1% of the
+limit.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| channel | 3 | 698 s (fast) | 1,987 s |
+| channel | 3 | 698 s (fast), 594 s in the CI of 10a3389 | 1,987 s |
 | supply | 1 | 451 s | 451 s |
 | startup | 3 | 427 s (fast) | 1,169 s |
 | linearity | 3 | 201 s (slow) | 596 s |
