@@ -126,12 +126,13 @@ and 698 s at typical, slow and fast, over the 10 minutes allowed for one
 ngspice run. With its step limit at 8 ns and reltol at 2e-3 it took 560 s,
 549 s and 594 s in the clean-clone CI of commit 10a3389, which exited 0 in
 1,155 s on 8 cores with SIGNOFF OPEN, every planted fault caught, and every
-figure of the table above unchanged. The fast run is within 1% of the
-limit.
+figure of the table above unchanged. In the clean-clone CI of commit fb6f49c
+(1,197 s, SIGNOFF OPEN) the fast run took 628 s, so it stays listed as
+open.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| channel | 3 | 698 s (fast), 594 s in the CI of 10a3389 | 1,987 s |
+| channel | 3 | 698 s (fast), 594 s and 628 s in the CIs of 10a3389 and fb6f49c | 1,987 s |
 | supply | 1 | 451 s | 451 s |
 | startup | 3 | 427 s (fast) | 1,169 s |
 | linearity | 3 | 201 s (slow) | 596 s |
