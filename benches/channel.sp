@@ -76,8 +76,8 @@ save v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2) v(count3) v(count4)
 * Baseline at the third clock edge, frame edge at the 11th, strobe two clock
 * periods later. The 4 ns step limit reads the PULSE period 0.24% short of a
 * 1.6 ns limit, under one count in a frame. An 8 ns limit with reltol 2e-3
-* moved it by 0.015% more and took 18% less time, which keeps the run within
-* 10 minutes in CI (scratch runs of the first 120 us at fast).
+* moved it by 0.015% more and took 18% less time (scratch runs of the first
+* 120 us at fast), which brings the run close to 10 minutes in CI.
 tran 0.1n 370u 0 8n
 wrdata channel.dat v(pulse) v(clk) v(frame) v(count0) v(count1) v(count2)
 + v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)

@@ -26,14 +26,17 @@ Xrst trig int int vrst vbdi pulse vdd 0 tally_reset
 Cpulse pulse 0 50f
 
 * Each ramp starts above the trip row's 550 mV and runs to about 450 mV, so a
-* sample anywhere in the row, or well outside it, is measured. The 2 nA ramp once started at
-* 537 mV and ended near 524 mV, and samples that tripped lower stopped the
-* bench.
+* sample anywhere in the row, or well outside it, is measured. The 2 nA ramp
+* once started at 537 mV and ended near 524 mV, and samples that tripped lower
+* stopped the bench.
 .ic v(int)={start} v(xrst.q)=0
 
 .control
 set num_threads=1
 save v(int) v(xrst.q)
+
+* The start of every ramp, as .param start, which a control script cannot read
+set start_level = 0.56
 
 * ------------------------------------------------------------------------------
 * Trip on each ramp
@@ -56,7 +59,6 @@ foreach rate 2 20 200
     set tstop = 0.25u
     set tmax = 0.05n
   end
-  set start_level = 0.56
   reset
   tran 0.02n $tstop 0 $tmax
 
