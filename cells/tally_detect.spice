@@ -42,7 +42,7 @@ XMbn12 bs11  vdd   vss   vss  sky130_fd_pr__nfet_01v8 l=10 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
-* Tail, 8 units of the bias diode
+* Tail, 10 units of the bias diode
 XMt1   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMt2   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
@@ -59,27 +59,69 @@ XMt7   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMt8   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMt9   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMt10  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PMOS pair, 8.0/0.5 um per unit in weak inversion, large for its own offset
-XMin   a     in    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=8.0 nf=1
+XMin   pa    in    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=8.0 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMref  b     vref  tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=8.0 nf=1
+XMref  pb    vref  tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=8.0 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Mirror load in strong inversion, long so a threshold error is a small
-* current error. The diode sits on the reference side, so a rises as INT falls.
-XMlb   b     b     vss   vss  sky130_fd_pr__nfet_01v8 l=3 w=0.42 nf=1
+* Cascodes with their gates on VSS keep the pair's drain capacitance off a.
+* Their sources sit one |V_GS| above VSS, which leaves the pair about 0.3 V
+* of V_DS at every corner. Minimum width for the least capacitance on a.
+XMca   a     vss   pa    vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMla   a     b     vss   vss  sky130_fd_pr__nfet_01v8 l=3 w=0.42 nf=1
+XMcb   b     vss   pb    vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Mirror load in strong inversion, long and of twice the area of a minimum
+* device, so a threshold error is a small current error. The diode sits on
+* the reference side, so a rises as INT falls.
+XMlb   b     b     vss   vss  sky130_fd_pr__nfet_01v8 l=6 w=0.84 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMla   a     b     vss   vss  sky130_fd_pr__nfet_01v8 l=6 w=0.84 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* A trickle into the diode makes the mirror sink more than the input side
+* gives, so the trip sits about 5 mV below VREF, inside the span that the
+* ramps of the detector bench cover. Long for about a third of a unit.
+XMof1  b     vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=3 w=1.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ------------------------------------------------------------------------------
+* Clamp on a
+* ------------------------------------------------------------------------------
+* Above the trip the mirror would pull a to VSS, and a would then slew 0.7 V
+* before the gain stage moves. The clamp holds a 0.15 V to 0.25 V below the
+* gain stage's trip and is off well before it, and its current comes from the
+* tail, not from VDD. The diodes copy the gain stage's V_GS: the wide lower
+* one sets the margin, the upper one matches the clamp and its body effect.
+* Bias, 1 unit of the bias diode
+XMvc1  vc    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Same size as the clamp
+XMd2   vc    vc    vd1   vss  sky130_fd_pr__nfet_01v8 l=0.3 w=0.84 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Wide, so the clamp sits below the trip at every corner
+XMd1   vd1   vd1   vss   vss  sky130_fd_pr__nfet_01v8 l=0.3 w=2.0 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four times the minimum area, so its threshold tracks the gain stage's to
+* about 20 mV, still short for a steep turn-off
+XMcl   tail  vc    a     vss  sky130_fd_pr__nfet_01v8 l=0.3 w=0.84 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Gain stage
 * ------------------------------------------------------------------------------
-* Short NMOS to keep a fast. Its threshold and the source current set where y
-* trips on a, and that is divided by the preamplifier's gain.
-XMgn   y     a     vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Short NMOS to keep a fast, the size of the clamp so their thresholds track.
+* Its threshold and the source current set where y trips on a, and that is
+* divided by the preamplifier's gain.
+XMgn   y     a     vss   vss  sky130_fd_pr__nfet_01v8 l=0.3 w=0.84 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Source, 3 units of the bias diode
 XMgp1  y     vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -663,9 +663,10 @@ row1.place(named["reset"]["xmdm"])
 # The detector's signal path and tail sit in row 1, so its fast nodes stay
 # short tracks and only trig crosses to the one-shot. The pair's two inputs
 # are placed side by side.
-fast = ["xmin", "xmref", "xmla", "xmlb", "xmgn", "xmgp1", "xmgp2", "xmgp3",
+fast = ["xmin", "xmref", "xmca", "xmcb", "xmla", "xmlb", "xmof1", "xmcl", "xmgn",
+        "xmgp1", "xmgp2", "xmgp3",
         "xmp2", "xmn2", "xmp3", "xmn3", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6",
-        "xmt7", "xmt8"]
+        "xmt7", "xmt8", "xmt9", "xmt10"]
 for name in fast:
     row1.place(named["detect"][name])
 
@@ -679,8 +680,8 @@ for device in reset:
         row2.place(device)
 
 # Rows 3 and 4: the detector's bias, whose 120 um of triode NMOS would not fit
-# one row. Only its DC bias line crosses to row 1.
-stack = ["xmbn%d" % k for k in range(1, 13)]
+# one row, and the clamp's diodes. Only the two DC bias lines cross to row 1.
+stack = ["xmbn%d" % k for k in range(1, 13)] + ["xmvc1", "xmd2", "xmd1"]
 row3 = Row(0.3)
 row3.place(named["detect"]["xmbp"])
 for name in stack[:6]:
