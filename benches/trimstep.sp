@@ -42,6 +42,7 @@ save v(xcore.int)
 let current = 500e-9
 let high = 0.72
 let low = 0.58
+let stop_level = low - 0.01
 set previous = 0
 set step_max = -1e9
 set step_min = 1e9
@@ -50,7 +51,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let level = vdd_level*(floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))
     alter v.xtrim.v$bit dc=$&level
   end
+  * Each ramp stops once INT is below the lower level, before the trip and
+  * the reset, whose edges took two thirds of the run time.
+  stop when v(xcore.int) < $&stop_level
   tran 0.05n 288n 0 1n
+  delete all
   let t_high = -1
   let t_low = -1
   meas tran t_high when v(xcore.int)=$&high fall=1

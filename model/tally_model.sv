@@ -23,7 +23,7 @@ module tally_model (
     // Capacitance run: INT ramped by 500 nA at codes 0, 1, 2, 4, 8 and 16.
     // Every unit has its own switches, so a code holds the base and the
     // weight of each group that it turns on.
-    real c_base     = 328.3e-15;    // F
+    real c_base     = 329.7e-15;    // F
     real c_group0   = 4.11e-15;
     real c_group1   = 8.23e-15;
     real c_group2   = 16.47e-15;
@@ -36,21 +36,21 @@ module tally_model (
     // capacitance at code 16, so the detector's own input charge near its
     // trip is counted with it. The trip level is the fire level of the
     // slowest ramp, and the overshoot is how much lower the faster ones fire.
-    real rate0      = 5.073e3;      // V/s
-    real rate1      = 50.73e3;
-    real rate2      = 507.3e3;
-    real rate3      = 2.537e6;
-    real v_trip     = 0.5297;       // V
-    real overshoot1 = 2.05e-3;      // V
-    real overshoot2 = 13.70e-3;
-    real overshoot3 = 42.09e-3;
-    real delay0     = 2.16e-9;      // s, trig to PULSE rising
-    real delay1     = 2.08e-9;
-    real delay2     = 1.98e-9;
+    real rate0      = 5.056e3;      // V/s
+    real rate1      = 50.56e3;
+    real rate2      = 505.6e3;
+    real rate3      = 2.528e6;
+    real v_trip     = 0.5273;       // V
+    real overshoot1 = 0.68e-3;      // V
+    real overshoot2 = 6.50e-3;
+    real overshoot3 = 23.30e-3;
+    real delay0     = 2.29e-9;      // s, trig to PULSE rising
+    real delay1     = 2.04e-9;
+    real delay2     = 1.99e-9;
     real delay3     = 1.98e-9;
-    real width0     = 4.26e-9;      // s, PULSE high
-    real width1     = 4.25e-9;
-    real width2     = 4.08e-9;
+    real width0     = 4.08e-9;      // s, PULSE high
+    real width1     = 4.09e-9;
+    real width2     = 4.09e-9;
     real width3     = 4.08e-9;
 
     // Same runs: VRST, and the charge that INT gives up as it restarts (the
@@ -58,10 +58,10 @@ module tally_model (
     // the photocurrent held on the drain meanwhile), from INT on its new ramp
     // drawn back to PULSE falling, as a charge at code 16
     real v_rst      = 0.75;         // V
-    real q_start0   = 4.81e-15;     // C
-    real q_start1   = 5.09e-15;
-    real q_start2   = 6.73e-15;
-    real q_start3   = 12.58e-15;
+    real q_start0   = 5.29e-15;     // C
+    real q_start1   = 5.48e-15;
+    real q_start2   = 6.80e-15;
+    real q_start3   = 12.25e-15;
 
     // Offset run at DC, and the overload run at 200 uA into IN
     real i_leak     = 0.39e-12;     // A drawn from INT at zero input
