@@ -6,9 +6,9 @@
 
 .include cells/tally_core.spice
 .include benches/tally_bench.inc
-* The solver's gmin across each of the hundred junctions on INT drew about
-* 60 pA from it, which read as 3% low charge per count at 2 nA.
-.option method=gear trtol=1 gmin=1e-15
+* The default gmin draws about 60 pA from INT, 0.01% of the 500 nA ramp. At
+* 1e-15 the operating point of some mismatch samples did not converge.
+.option method=gear trtol=1
 
 * Trim levels are set in place between runs, so the control block needs VDD.
 .csparam vdd_level={vdd}
@@ -42,8 +42,11 @@ save v(xcore.int)
 let current = 500e-9
 let high = 0.72
 let low = 0.58
-let stop_level = low - 0.01
 set previous = 0
+* Each ramp after the first stops at 1.1 times the time that the one before
+* took to the lower level, short of the trip and the reset, whose edges took
+* half the run time. A ramp that falls short is run again at full length.
+set t_stop = 288n
 set step_max = -1e9
 set step_min = 1e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -51,15 +54,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let level = vdd_level*(floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))
     alter v.xtrim.v$bit dc=$&level
   end
-  * Each ramp stops once INT is below the lower level, before the trip and
-  * the reset, whose edges took two thirds of the run time.
-  stop when v(xcore.int) < $&stop_level
-  tran 0.05n 288n 0 1n
-  delete all
+  tran 0.05n $t_stop 0 1n
   let t_high = -1
   let t_low = -1
   meas tran t_high when v(xcore.int)=$&high fall=1
   meas tran t_low when v(xcore.int)=$&low fall=1
+  if t_low <= t_high
+    destroy all
+    tran 0.05n 288n 0 1n
+    let t_high = -1
+    let t_low = -1
+    meas tran t_high when v(xcore.int)=$&high fall=1
+    meas tran t_low when v(xcore.int)=$&low fall=1
+  end
   if t_high < 0
     echo "error: INT never fell through $&high V at code $code"
     quit 1
@@ -69,6 +76,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     quit 1
   end
   let cap = 1e15*current*(t_low - t_high)/(high - low)
+  let t_next = 1.1*t_low + 5e-9
+  set t_stop = "$&t_next"
   echo "c_code{$code}_ff = $&cap"
   if $code = 0
     set c0 = "$&cap"

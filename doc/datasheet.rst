@@ -159,12 +159,12 @@ flow (section 8). Only a row whose limit is printed as stretch gates nothing.
 
 .. include:: generated/rows.rst
 
-The nonlinearity from 2 nA to 200 nA is missed and stays open. It comes
-from the detector's lag of 13 ns to 17 ns on the 200 nA ramp, which lowers
-the fire level as the current grows (design notes, notes 1.3 and 1.30, nine
-attempts). The rows of the project's own on the same cause (q_rise and
-detector_lag) are missed with it. All three are listed with their reasons as
-open items of the sign-off.
+The nonlinearity from 2 nA to 200 nA is met at every corner. The detector
+still lags 5.4 ns to 6.3 ns on the 200 nA ramp on the schematic, and about
+twice that on the extracted core, which lowers the fire level as the current
+grows (design notes, note 1.30). The rows of the project's own on that cause
+(q_rise and detector_lag) are missed and listed with their reasons as open
+items of the sign-off, as is the largest trim step at slow (section 6).
 
 5. Charge per count
 ===================
@@ -197,8 +197,9 @@ The tester forces 100 nA into TIN with TEST high, at 27 C and 1.8 V, measures
 the PULSE period at trial codes and picks the measured code whose charge per
 count is nearest 80 fC. Every trim unit switches its own plate between VRST
 and INT, so the array steps in binary. Its step is about 1.25% of the
-capacitance at typical and about 1.5% at slow, so nearest-code trim lands
-within about 0.75% of 80 fC. Over ten mismatch samples at typical every part
+capacitance at typical and 1.54% to 1.56% at slow, against the 1.5% that
+the project's own row allows, so nearest-code trim lands within about 0.8%
+of 80 fC. Over ten mismatch samples at typical every part
 trims to within 1% (section 9).
 
 .. include:: generated/trim_codes.rst
@@ -339,11 +340,12 @@ noise of section 4, a stretch row.
 11. Layout
 ==========
 
-The following figure shows the drawn core, which is 112 um by 88 um. The 31
+The following figure shows the drawn core, which is 112 um by 91 um. The 31
 trim units sit in a common-centroid array around the base, alternating with
 dummies and inside a ring of them. The devices on INT and the detector's
 signal path sit in the first logic row under the array, the one-shot in the
-second, and the detector's bias in the third and fourth.
+second, and the detector's bias and the clamp's bias in the third and
+fourth.
 
 .. figure:: layout_core.png
    :alt: tally_core layout

@@ -431,6 +431,27 @@ out. Each row names the test or run that covers it.
        by about 85 mV, so about one part in a hundred would hold trig
        asserted.
      - high
-     - Not taken into the core (design notes, note 1.30, attempt 9).
-     - scratch mismatch decks of the attempt; start-up and never-stuck rows
-       for the core in use
+     - Clamp, its matched diode and the gain NMOS at 0.84/0.3 um
+       (attempt 9a, in the core): the margin is 136 mV with a spread of
+       21 mV at every corner and none of 200 samples holds trig. The lag
+       is 5.4 ns to 6.3 ns, listed as open (design notes, note 1.30).
+     - scratch clamp deck of 200 fixed-seed samples per corner; start-up
+       and never-stuck rows; trimrange bench over ten samples at every
+       corner
+   * - U14
+     - On the extracted core the 200 nA ramp fires 6.5 mV below the 2 nA
+       ramp, about twice the detector bench's lag on the schematic, so a
+       lag met on the schematic alone would not close q_rise.
+     - medium
+     - q_rise is judged on the extracted core and listed with its figures;
+       the detector_lag row stays a schematic block figure (design notes,
+       note 1.30).
+     - linearity bench (row q_rise); model bench block runs
+   * - U15
+     - The trim step rows ran their samples at typical only, where the
+       step is smallest.
+     - medium
+     - Both step rows run ten samples at every corner. The largest step at
+       slow, 1.54% to 1.56%, is listed as open (design notes, note 1.32).
+     - trimstep bench (rows trim_step_max and trim_step_min), planted
+       fault group_lines_swapped

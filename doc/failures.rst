@@ -26,8 +26,8 @@ gave a ratio of 0.17 instead of 4 at V_SG = 0.8 V (scratch DC run), because
 the model treats a narrow finger differently from a wide one. Every ratioed
 pair in the detector is now made of repeated identical units.
 
-1.3 Detector lag at slow (nonlinearity, open)
----------------------------------------------
+1.3 Detector lag at slow
+------------------------
 
 The detector must decide at an overshoot that does not depend on the ramp, but
 the starved node has only the difference between the mirror current and the
@@ -105,6 +105,9 @@ of note 1.19, which moved the figure at typical from 2.72% to 2.82% for
 attempt 5. At slow the charge per count still rises by about 3.9 fC for
 every 100 nA above 100 nA, a fixed delay of about 39 ns, and the nonlinearity
 row stays open at typical and slow with its figures printed.
+
+These attempts used a low-threshold device that the specification does not
+allow. The nonlinearity row is met since attempt 9a of note 1.30.
 
 1.4 One-shot latch left half set
 --------------------------------
@@ -874,8 +877,8 @@ read where the one-shot's latch sets. The one-shot also kicks INT by a few
 mV within the time step of the trip, so INT is read on its ramp, 1 mV and
 5 mV below its start, and carried on to the trip.
 
-1.30 Detector on the standard devices (nonlinearity, open)
-----------------------------------------------------------
+1.30 Detector on the standard devices (lag, open)
+-------------------------------------------------
 
 The detector of note 1.3 ran its input units and replica on a low-threshold
 device that the specification does not allow. On nfet_01v8 the same circuit
@@ -929,24 +932,75 @@ at 2 nA, as time on the 200 nA ramp, on the schematic.
        4.29% and 4.85%
      - detector and linearity benches, scratch decks (helper worktree)
    * - 9a
-     - Attempt 9 with the clamp and gain devices at 0.84/0.3 um, mirror
-       0.84/6 um and ten tail units, 5.3 uA
-     - 5.5 ns to 6.4 ns at 0.05 ns; the clamp's margin spread falls from
-       about 85 mV to 18 mV
-     - scratch decks
+     - Attempt 9 with the clamp, its matched diode and the gain NMOS at
+       0.84/0.3 um, the wide diode at 2.0/0.3 um, mirror 0.84/6 um, trickle
+       1.5/3 um and ten tail units, 5.3 uA
+     - 6.10, 5.43 and 6.34 ns; trip spread 5.7 mV over ten samples at
+       typical; clamp margin 136 mV with a spread of 21 mV at every corner,
+       worst 70 mV, none of 200 samples holding trig; on the extracted core
+       nonlinearity 1.59%, 1.85% and 1.49% and q_rise 3.96%, 4.18% and 4.84%
+       at typical, slow and fast; supply 7.57 uA at typical
+     - detector, linearity, supply, startup and trimrange benches (helper
+       branch at 92ccd0a), clamp deck of 200 fixed-seed samples per corner
 
 Attempt 9 was not taken into the core. Its clamp and gain stage are
 minimum devices whose margin to the gain stage's trip spreads by about
 85 mV (one sigma), so roughly one part in a hundred would hold trig
-asserted, and its trip spreads half as much again as attempt 8's, which the
-trim range cannot absorb. Attempt 9a removes the first risk at a lag above
-5 ns and was not run on the core. Both showed that the detector bench's
-2 ns step limit read the lag about 2 ns short at 200 nA, and that its 2 nA
-ramp ended near 524 mV, so samples that tripped lower stopped the bench.
-The bench now steps at most 0.05 ns on the 200 nA ramp and runs every ramp
-from 560 mV to about 450 mV. Attempt 8 then reads 14.2, 16.5 and 12.8 ns at
-typical, slow and fast, and ten samples at typical trip with a spread of
-4.0 mV, all of them measured.
+asserted. Attempt 9a doubles the width and the length of those devices and
+is the detector in the core. Its clamp margin was read from a DC sweep of
+the input at each of 200 fixed-seed mismatch samples per corner, as the
+clamp's level on a with the input high against the level of a at which the
+gain stage trips. The lowest margin is 6.5 sigma from the mean. Both
+attempts showed that the detector bench's 2 ns step limit read the lag about
+2 ns short at 200 nA, and that its 2 nA ramp ended near 524 mV, so samples
+that tripped lower stopped the bench. The bench now steps at most 0.05 ns on
+the 200 nA ramp and runs every ramp from 560 mV to about 450 mV. Attempt 8
+then reads 14.2, 16.5 and 12.8 ns at typical, slow and fast.
+
+Attempt 9a still misses the 5 ns lag. At 200 nA and typical, a reaches the
+gain stage's trip about when INT crosses the static trip, and y then takes
+about 4 ns to fall to the first inverter's threshold. The gain NMOS's gate
+on a is the area that the clamp's matching needs, so the lag and the margin
+trade directly. Six retunes were run on the detector bench (scratch runs,
+helper branch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Retune of 9a
+     - Lag at typical, slow and fast
+     - Clamp margin at typical
+   * - Gain NMOS 0.42/0.3 um
+     - 5.57, 5.57 and 3.70 ns
+     - spread 30.8 mV, 4.6 sigma
+   * - Gain NMOS, clamp and diode 0.42/0.3 um
+     - 5.23, 5.49 and 3.80 ns
+     - spread 40.4 mV, 3.6 sigma, worst 16 mV
+   * - A fourth source unit in the gain stage
+     - 6.03, 6.19 and 6.16 ns
+     - not run
+   * - First inverter's threshold raised
+     - 6.15, 5.61 and 6.25 ns
+     - not run
+   * - Twelve tail units
+     - 5.55, 5.21 and 5.69 ns
+     - not run
+   * - Gain NMOS 0.42/0.15 um
+     - 5.22, 7.47 and 2.78 ns
+     - not run
+
+On the extracted core the 200 nA ramp fires 6.5 mV below the 2 nA ramp at
+typical (model bench block runs), about 13 ns of the ramp, twice the
+schematic bench's lag. That is 2.6 fC, or 3.2% of the charge per count. The
+reset's dead time adds 1.2 fC at 200 nA and the charge held on the drain
+gives back 1.5 fC, and the bench photodiode's shunt adds 1.1% to the rise
+from 2 nA to 200 nA, so q_rise stays open at 4% to 5% while the
+nonlinearity, whose fit takes out most of a steady rise, is met.
+
+The faster detector is noisier. Its trip noise, referred to INT, is 158 uV
+to 219 uV per trip, and the noise stretch row reads 0.61 to 0.80 of the
+signal's shot noise against 0.50 to 0.55 with attempt 8 (noise bench,
+clean-clone CI of 007cd19). The stretch row stays listed.
 
 Attempt 6 met the lag on the schematic but its minimum mirrors, each in weak
 inversion, add current errors of tens of percent, and some parts never
@@ -954,9 +1008,9 @@ released trig. Across the single-finger variants the product of the squared
 spread and the lag stayed near 190 mV^2 ns at a fixed current, so attempt 8
 keeps the spread that the trim range needs and gives up the lag. Its output
 node carries the pair's drain, and a pair of two fingers cut the lag from
-7.1 ns to 5.6 ns but raised the spread to 6 mV to 8 mV. A cascode or clamp
-on that node is the next step. The figures of attempt 8 on the extracted
-core are in the README.
+7.1 ns to 5.6 ns but raised the spread to 6 mV to 8 mV. Attempts 9 and 9a
+put a cascode and a clamp on that node instead. The figures of attempt 9a on
+the extracted core are in the README.
 
 1.31 Drain switch
 -----------------
@@ -1027,15 +1081,39 @@ capacitance at codes 0 and 31 at typical).
      - at most 1.48% over ten samples at each corner, but ten samples at
        fast left 2.9% of high spare (scratch runs of the trimstep and
        trimrange benches)
+   * - a12
+     - With the detector of attempt 9a: unit 1.34 um, base 8.35 x 3.75 um
+     - 1.46% to 1.49% over ten samples at slow, but ten samples at fast
+       left 1.9% and 3.3% of high spare in two of them (scratch runs of
+       the trimstep and trimrange benches on 92ccd0a)
 
 The MIM's edge term is 0.03, 0.19 and 0.35 fF/um at cap low, typical and
 high, so a 1.38 um unit spreads about 27% either way over the corners while
 the 250 fF of devices and wiring on INT spread by 3%. The step at slow is
 therefore about 1.25 times the step at typical. The closure at both MIM
 corners with room for the trip spread of ten samples needs the range that
-a10 gives (a11 is 3% narrower and misses it), so the largest step at slow
-stays just above 1.5%, listed as open. A base of a MOS capacitor to VDD would spread less than the MIM, but
-it couples the supply to INT and was not tried.
+a10 gives (a11 and a12 are 3% narrower and miss it), so the largest step at
+slow stays just above 1.5%, listed as open. With 1.38 um units and the
+detector of attempt 9a, the least spare over ten samples is 5.8% below at
+slow and 6.6% above at fast. The trip spread of ten samples moves the spare
+of one sample by several percent from one drawing of the core to the next,
+so the range keeps that margin. A base of a MOS capacitor to VDD would
+spread less than the MIM, but it couples the supply to INT and was not
+tried. Half the step at slow, 0.78%, is still inside the 1% that nearest-code
+trim must reach.
+
+The step rows run ten samples at every corner since the detector of attempt
+9a. Each ramp of the trimstep bench now stops at 1.1 times the time that the
+ramp before took to the lower level, before the trip and the reset, and a
+sample takes about 13 s instead of 29 s with the same figures to the last
+digit printed (scratch runs at slow). An ngspice breakpoint that paused each
+ramp was tried first. It was faster still, but the next analysis started
+from the paused state and read another capacitance. In the first clean-clone
+CI with this detector (commit 007cd19) one sample at slow then found no
+operating point at code 17 with gmin at 1e-15, and its transient start held
+INT at VRST. The bench now keeps the default gmin, which draws about 60 pA
+from INT, 0.01% of its 500 nA ramp, and all 30 samples find their operating
+point at every code.
 
 1.33 Model after the new detector and the drain switch
 ------------------------------------------------------
@@ -1103,12 +1181,13 @@ lands within 8,192 counts of it for any charge per count from 72 fC to
 1.34 Trim of ten mismatch samples
 ---------------------------------
 
-With the binary array every one of ten fixed-seed mismatch samples at
-typical trims to within 1% of 80 fC on transistors. The following table
-gives each sample's codes and charges from make model on commit 89ec88b. The
-charge on transistors is the channel's through the photodiode at 100 nA at
-the tester's code. The model picked the tester's code in eight samples and
-the next code in two.
+With the binary array and the detector of attempt 9a, every one of ten
+fixed-seed mismatch samples at typical trims to within 1% of 80 fC on
+transistors, from 79.62 fC to 80.54 fC. The following table gives each
+sample's codes and charges from make model on commit 007cd19 with the
+model's defaults of that commit. The charge on transistors is the channel's
+through the photodiode at 100 nA at the tester's code. The model picked the
+tester's code in eight samples and the next code in two.
 
 .. list-table::
    :header-rows: 1
@@ -1120,63 +1199,62 @@ the next code in two.
      - Model at the tester's code
      - Model at its own code, against 80 fC
    * - 1
-     - 11
-     - 11
-     - 79.92 fC
-     - 79.73 fC
-     - -0.34%
+     - 13
+     - 13
+     - 80.26 fC
+     - 79.91 fC
+     - -0.11%
    * - 2
-     - 9
-     - 9
-     - 79.80 fC
-     - 79.54 fC
-     - -0.57%
+     - 10
+     - 10
+     - 80.47 fC
+     - 80.04 fC
+     - +0.05%
    * - 3
-     - 10
-     - 10
-     - 80.01 fC
+     - 12
+     - 12
+     - 80.11 fC
      - 79.75 fC
      - -0.31%
    * - 4
      - 12
-     - 13
+     - 12
+     - 79.97 fC
      - 79.67 fC
-     - 79.52 fC
-     - +0.53%
+     - -0.42%
    * - 5
-     - 11
-     - 11
-     - 79.87 fC
-     - 79.63 fC
-     - -0.47%
+     - 13
+     - 14
+     - 79.62 fC
+     - 79.31 fC
+     - +0.27%
    * - 6
-     - 11
-     - 11
-     - 80.35 fC
-     - 80.11 fC
-     - +0.14%
+     - 13
+     - 13
+     - 80.40 fC
+     - 80.24 fC
+     - +0.30%
    * - 7
+     - 9
      - 10
-     - 11
-     - 79.69 fC
-     - 79.46 fC
-     - +0.48%
+     - 79.77 fC
+     - 79.32 fC
+     - +0.33%
    * - 8
-     - 11
-     - 11
-     - 80.32 fC
-     - 80.13 fC
-     - +0.17%
+     - 9
+     - 9
+     - 80.54 fC
+     - 80.20 fC
+     - +0.25%
    * - 9
      - 10
      - 10
-     - 80.00 fC
-     - 79.72 fC
-     - -0.35%
+     - 80.06 fC
+     - 79.75 fC
+     - -0.31%
    * - 10
-     - 13
-     - 13
-     - 79.88 fC
-     - 79.78 fC
-     - -0.27%
-
+     - 14
+     - 14
+     - 79.95 fC
+     - 79.85 fC
+     - -0.19%
