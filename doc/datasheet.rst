@@ -186,8 +186,8 @@ section 4.
 
 .. include:: generated/charge_per_count.rst
 
-From 1 nA to 500 nA the model reads within 0.6% of the extracted core at
-typical and fast, and 0.6% to 1.3% below it at slow (the runs named in the
+From 1 nA to 500 nA the model reads up to 0.6% below the extracted core at
+typical and fast, and 0.4% to 1.3% below it at slow (the runs named in the
 figure).
 
 6. Trim
@@ -310,11 +310,11 @@ fixed-seed mismatch samples, and the logic bench's frames.
 
 .. include:: generated/model.rst
 
-In the logic bench the model runs at code 16 with its typical parameters,
-where its charge per count is 84.69 fC. Its frames at 100 nA hold 288 or 289
-counts at k = 3 and 9,224 or 9,225 at k = 8, against 288.3 and 9,224.3 from
-the model's period, and every frame from k = 3 to 8 matches the PULSE edges
-that the bench counted (logic bench of commit 6c85d58).
+In the logic bench the model runs at code 16 with its typical parameters.
+Its frames at 100 nA hold 290 or 291 counts at k = 3 and 9,305 or 9,306 at
+k = 8, a charge per count of 83.95 fC over the k = 8 frames, and every frame
+from k = 3 to 8 matches the PULSE edges that the bench counted (logic bench
+of make model on 007cd19).
 
 10. Noise
 =========

@@ -59,92 +59,84 @@ and passes DRC (KLayout and Magic) and LVS (Magic and netgen).
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-that `bash .ci/run` started on a clean clone of commit 727ce78 (1,222 s for
-the channel's configuration on 8 cores, 1,263 s for all of CI), at the
-corner named, with the bench of the row in brackets. That run ended SIGNOFF
-OPEN, with the open items of `signoff/pending` and one planted fault (unit_size)
-open. The corners are typical (tt, 27 C, 1.8 V), slow (ss, 0 C, 1.75 V, MIM
-high) and fast (ff, 70 C, 1.85 V, MIM low). The view says what was
-simulated: the extracted core with the schematic multiplexer, or the
+that `bash .ci/run` started on a clean clone of commit f079558 (871 s for the
+channel's rows and 411 s for its planted faults on 8 cores, 1,323 s for all
+of CI), at the corner named, with the bench of the row in brackets. That run
+ended SIGNOFF OPEN, with the open items of `signoff/pending` and every planted
+fault caught. The corners are typical (tt, 27 C, 1.8 V), slow (ss, 0 C,
+1.75 V, MIM high) and fast (ff, 70 C, 1.85 V, MIM low). The view says what
+was simulated: the extracted core with the schematic multiplexer, or the
 schematic blocks alone. Where a row holds over supply, temperature or
 samples, the span is given.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.16 fC | | | extracted | met |
-| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 80.02 to 80.28 fC | 79.38 to 79.62 fC | 80.07 to 80.43 fC | extracted | met |
-| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 10.5% to 14.4% | 6.4% to 10.4% | 14.3% to 17.9% | extracted | met |
-| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 19.7% to 25.2% | 32.6% to 37.2% | 7.9% to 12.8% | extracted | met |
-| Counts in one k = 3 frame at 100 nA, trim code 11 (channel) | 296 to 314 at typical, 244 to 407 | 305 | 283 | 327 | extracted | met |
+| Charge per count after trim at 100 nA (trim) | 79.2 fC to 80.8 fC | 80.41 fC | | | extracted | met |
+| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 80.23 to 80.59 fC | 79.79 to 80.21 fC | 80.07 to 80.39 fC | extracted | met |
+| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 9.8% to 15.4% | 5.8% to 11.5% | 13.7% to 19.2% | extracted | met |
+| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 18.8% to 26.8% | 32.0% to 39.3% | 6.6% to 14.0% | extracted | met |
+| Counts in one k = 3 frame at 100 nA, trim code 12 (channel) | 296 to 314 at typical, 244 to 407 | 304 | 281 | 327 | extracted | met |
 | Frame count less PULSE edges (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
-| First frame after TEST, carry error (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
-| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 3.15% | 3.56% | 3.04% | extracted | missed, open |
-| Rise of charge per count, 2 nA to 200 nA (linearity) | at most 2.5% | 7.20% | 8.14% | 8.39% | extracted | missed, open |
-| Detector lag at 200 nA (detector) | at most 5 ns | 14.2 ns | 16.5 ns | 12.8 ns | schematic | missed, open |
-| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 531.0 mV | 530.6 mV | 531.4 mV | schematic | met |
+| First frame after TEST, carry error (channel) | -1 to 1 | 0 | -1 | 0 | extracted | met |
+| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 1.59% | 1.85% | 1.49% | extracted | met |
+| Rise of charge per count, 2 nA to 200 nA (linearity) | at most 2.5% | 3.96% | 4.18% | 4.84% | extracted | missed, open |
+| Detector lag at 200 nA (detector) | at most 5 ns | 6.10 ns | 5.43 ns | 6.34 ns | schematic | missed, open |
+| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 529.3 mV | 528.0 mV | 530.1 mV | schematic | met |
 | Offset at zero input, code 16, 0 and 31 (offset) | -40 pA to 40 pA | | | 13.48, 14.29 and 12.73 pA | extracted | met |
 | Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.30% | extracted | met |
-| Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.25% to 1.28% | | | extracted | met |
-| Smallest trim step, 10 samples (trimstep) | at least 0.3% | 0.83% to 0.89% | | | extracted | met |
-| Supply current at 100 nA with the counter (supply) | at most 10 uA | 5.97 uA | | | extracted | met |
-| Power-up and overload recovery to steady period (startup) | at most 100 us | 28.98 us | 26.96 us | 32.38 us | extracted | met |
-| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 10.23 ns | 14.23 ns | 6.97 ns | extracted | met |
-| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.56 us | 36.48 us | 43.80 us | extracted | met |
-| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 10.24 ns | 14.24 ns | 6.97 ns | extracted | met |
-| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.75 to 4.52 ns | 4.45 to 5.31 ns | 3.24 to 3.94 ns | extracted | met |
+| Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.24% to 1.28% | 1.53% to 1.57% | 1.01% to 1.10% | extracted | missed at slow, open |
+| Smallest trim step, 10 samples (trimstep) | at least 0.3% | 0.81% to 0.88% | 0.97% to 1.05% | 0.65% to 0.70% | extracted | met |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | 7.64 uA | | | extracted | met |
+| Power-up and overload recovery to steady period (startup) | at most 100 us | 29.51 us | 27.49 us | 32.37 us | extracted | met |
+| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 9.88 ns | 9.98 ns | 6.87 ns | extracted | met |
+| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.47 us | 37.19 us | 43.06 us | extracted | met |
+| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 9.89 ns | 9.99 ns | 6.88 ns | extracted | met |
+| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.75 to 4.52 ns | 4.46 to 5.32 ns | 3.24 to 3.94 ns | extracted | met |
 | Shortest re-fire period in overload (reset) | at least 10 ns | 14.22 ns | 16.66 ns | 12.46 ns | extracted | met |
-| Input device's drain below INT halfway through the reset (reset) | at least 150 mV | 262.7 mV | 262.7 mV | 263.5 mV | extracted | met |
+| Input device's drain below INT halfway through the reset (reset) | at least 150 mV | 260.4 mV | 260.9 mV | 260.8 mV | extracted | met |
 | Photodiode bias at 200 nA (levels) | at least 50 mV | 90.57 mV | 50.44 mV | 146.28 mV | schematic | met |
 | Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
 | Reset switch on-resistance (levels) | at most 1190 ohm | 781 ohm | 1008 ohm | 701 ohm | schematic | met |
-| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.52 | 0.50 | 0.55 | schematic | unmet |
-| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 7.49% | 8.38% | 7.15% | extracted | unmet |
-| Model against transistors at 100 nA (model) | -2% to 2% | -0.27% | -0.91% | 0.02% | model against extracted | met |
-| Model at its own trim code, against 80 fC (model) | -1% to 1% | -0.07% | 0.17% | 0.23% | model | met |
+| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.68 | 0.61 | 0.80 | schematic | unmet |
+| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 4.15% | 4.69% | 3.99% | extracted | unmet |
+| Model against transistors at 100 nA (model) | -2% to 2% | -0.38% | -0.81% | -0.11% | model against extracted | met |
+| Model at its own trim code, against 80 fC (model) | -1% to 1% | 0.14% | -0.69% | 0.11% | model | met |
 | Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
 | Routing, DRC and antenna violations of the counter (flow) | 0 | 0 | | | routed gates | met |
 | Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate (flow) | at least 0 ns | 1.23 ns | | | routed gates | met |
 | Worst hold slack, same corners (flow) | at least 0 ns | 0.17 ns | | | routed gates | met |
 
-The trim step rows ran their ten samples at typical only. At slow without
-mismatch the largest step is 1.53% (design notes, note 1.32), listed as
-open. The nonlinearity, q_rise and detector_lag rows are open for the
-detector's lag (note 1.30, nine attempts). The model rows are met since the
-model restarts INT from the line of its new ramp (note 1.33). The planted
-fault unit_size was open in that run, because the layout script refuses its
-build. The commits after it give that fault as the script's own refusal,
-give the model's group weights as scalars (note 1.33), and step the channel
-bench faster. The core's own configuration (`signoff/tally_core.toml`) ended
-SIGNOFF PASS in 20 s, with DRC, LVS and the untrimmed charge at code 16 met
-at every corner. The datasheet in `doc/` is generated from this run and from
-`make model` on commit 89ec88b.
+The nonlinearity row is met at every corner since the detector of attempt
+9a (design notes, note 1.30). The q_rise and detector_lag rows are open for
+the detector's lag, and the largest trim step is open at slow, where the
+MIM's units are largest against the rest of INT (note 1.32). The core's own
+configuration (`signoff/tally_core.toml`) ended SIGNOFF PASS in the same CI,
+with DRC, LVS and the untrimmed charge at code 16 met at every corner
+(84.21, 91.60 and 77.63 fC at typical, slow and fast). The datasheet in
+`doc/` is generated from this run and from `make model` on commit 007cd19.
 
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
-parallel, and the sum over its runs. The channel bench took 646 s, 642 s
-and 698 s at typical, slow and fast, over the 10 minutes allowed for one
-ngspice run. With its step limit at 8 ns and reltol at 2e-3 it took 560 s,
-549 s and 594 s in the clean-clone CI of commit 10a3389, which exited 0 in
-1,155 s on 8 cores with SIGNOFF OPEN, every planted fault caught, and every
-figure of the table above unchanged. In the clean-clone CI of commit fb6f49c
-(1,197 s, SIGNOFF OPEN) the fast run took 628 s, so it stays listed as
-open.
+parallel, and the sum over its runs. The channel bench, which took up to
+628 s with the detector of attempt 8, takes 344 s at most with that of
+attempt 9a. The planted fault group_lines_swapped reruns the thirty samples
+of the trimstep bench on one core and took 409 s.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| channel | 3 | 698 s (fast), 594 s and 628 s in the CIs of 10a3389 and fb6f49c | 1,987 s |
-| supply | 1 | 451 s | 451 s |
-| startup | 3 | 427 s (fast) | 1,169 s |
-| linearity | 3 | 201 s (slow) | 596 s |
-| flow | 1 | 162 s | 162 s |
-| startup_dark | 3 | 138 s (fast) | 379 s |
-| trim | 13 | 129 s (typical) | 1,002 s |
-| model | 3 | 126 s (fast) | 324 s |
-| reset | 3 | 96 s (fast) | 272 s |
-| trimstep | 10 | 46 s | 402 s |
-| trimrange | 30 | 40 s | 936 s |
-| detector | 3 | 10 s (fast) | 30 s |
-| logic, offset, noise, levels | 1 to 3 | under 6 s | under 6 s |
+| supply | 1 | 438 s | 438 s |
+| startup | 3 | 412 s (fast) | 1,123 s |
+| channel | 3 | 344 s (fast) | 960 s |
+| linearity | 3 | 210 s (typical) | 619 s |
+| startup_dark | 3 | 149 s (fast) | 398 s |
+| flow | 1 | 139 s | 139 s |
+| trim | 13 | 132 s (typical) | 1,018 s |
+| model | 3 | 120 s (fast) | 310 s |
+| reset | 3 | 101 s (fast) | 282 s |
+| trimrange | 30 | 33 s | 887 s |
+| trimstep | 30 | 17 s | 397 s |
+| detector | 3 | 12 s (fast) | 35 s |
+| offset, logic, noise, levels | 1 to 3 | under 9 s | under 9 s |
 
 ## 4. Use
 
