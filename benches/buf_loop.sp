@@ -36,6 +36,8 @@ save v(amp) v(gate) v(in) i(Vdd)
 
 * Phase margin at each photocurrent and photodiode size
 let pm_min = 360
+let loop_dc_min = 1e9
+let missing = 0
 foreach ilevel 2 20 200
   foreach csize 5 20 70
     let iph = $ilevel*1e-9
@@ -55,18 +57,30 @@ foreach ilevel 2 20 200
     let loop = -v(amp)/v(gate)
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
-    let loop_dc = mag(loop[0])
-    meas ac ugf_hz when loop_db=0 fall=1
-    meas ac phase_deg find loop_deg at=ugf_hz
-    let pm = 180 + phase_deg
-    let ugf_khz = ugf_hz/1000
-    if pm < pm_min
-      let pm_min = pm
+    * Signed, so a loop of positive feedback reads below zero
+    let loop_dc = real(loop[0])
+    if loop_dc < loop_dc_min
+      let loop_dc_min = loop_dc
     end
-
-    echo "pm_deg_{$ilevel}n_{$csize}p = $&pm"
-    echo "ugf_khz_{$ilevel}n_{$csize}p = $&ugf_khz"
     echo "loop_dc_{$ilevel}n_{$csize}p = $&loop_dc"
+
+    * Without a unity crossing there is no margin to print, and pm_min_deg is
+    * then left out, so its row fails.
+    let ugf_hz = -1
+    meas ac ugf_hz when loop_db=0 fall=1
+    if ugf_hz > 0
+      meas ac phase_deg find loop_deg at=ugf_hz
+      let pm = 180 + phase_deg
+      let ugf_khz = ugf_hz/1000
+      if pm < pm_min
+        let pm_min = pm
+      end
+      echo "pm_deg_{$ilevel}n_{$csize}p = $&pm"
+      echo "ugf_khz_{$ilevel}n_{$csize}p = $&ugf_khz"
+    else
+      let missing = missing + 1
+      echo "no unity crossing of the loop gain at $ilevel nA and $csize pF"
+    end
     if $csize = 20
       echo "gate_mv_{$ilevel}n = $gate_mv"
       echo "in_mv_{$ilevel}n = $in_mv"
@@ -75,7 +89,10 @@ foreach ilevel 2 20 200
     destroy all
   end
 end
-echo "pm_min_deg = $&pm_min"
+if missing = 0
+  echo "pm_min_deg = $&pm_min"
+end
+echo "loop_dc_min = $&loop_dc_min"
 
 * Plain direct injection, BUF low
 alter Vbuf dc = 0

@@ -455,3 +455,24 @@ out. Each row names the test or run that covers it.
        slow, 1.54% to 1.56%, is listed as open (design notes, note 1.32).
      - trimstep bench (rows trim_step_max and trim_step_min), planted
        fault group_lines_swapped
+   * - U16
+     - Every bench holds the light steady, but a pulse oximeter steps it at
+       frame edges. The photodiode node then moves by the input device's
+       change of V_GS, and that charge lands in the next frame.
+     - high
+     - A pulsed-light bench counts an LED frame and the frame after it on
+       the extracted core. Its baseline is recorded (design notes,
+       note 1.35); the buffered-input mode that answers it is not yet
+       connected in the channel.
+     - pulsed bench (no row yet)
+   * - U17
+     - The pole of the photodiode node moves by about 1,400 times over the
+       photocurrent and photodiode ranges, so an amplifier of fixed
+       gain-bandwidth that holds the node cannot keep its margin at both
+       ends.
+     - high
+     - A flat loop gain of about 6 with one high-impedance node, which
+       keeps a two-pole loop above 45 degrees wherever its poles fall
+       (design notes, note 1.36).
+     - buf_loop bench (rows buf_phase_margin and buf_loop_gain), planted
+       fault buf_feedback_swapped

@@ -1258,3 +1258,118 @@ tester's code in eight samples and the next code in two.
      - 79.95 fC
      - 79.85 fC
      - -0.19%
+
+1.35 Charge of a light step in the next frame (pulsed light, baseline)
+-----------------------------------------------------------------------
+
+The input device holds the photodiode node at VBDI less its own V_GS, and
+in weak inversion that V_GS grows by about n U_T ln(100) when the light
+steps a hundredfold, so the photodiode capacitance must be discharged by
+the photocurrent before the input device carries it. That charge comes back
+when the light falls again, in the next frame. The pulsed bench runs the
+extracted core at the tester's code with 2 nA of ambient light, one k = 3
+frame of LED light and ambient light again, and counts the PULSE edges of
+the LED frame and of the frame after it against their photocharge over
+80 fC. The following table gives the baseline at typical, without the
+buffered-input mode (pulsed bench, scratch runs on the commit that adds it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Light
+     - Photodiode
+     - LED frame, counts and error
+     - Frame after, counts and error
+   * - 2 nA to 200 nA
+     - 5 pF
+     - 593, -17.4 counts (-2.84%)
+     - 15, +8.9 counts
+   * - 2 nA to 200 nA
+     - 20 pF
+     - 568, -42.4 counts (-6.94%)
+     - 37, +30.9 counts
+   * - 2 nA to 200 nA
+     - 70 pF
+     - 484, -126.4 counts (-20.70%)
+     - 88, +81.9 counts
+   * - 20 nA to 200 nA
+     - 20 pF
+     - 584, -26.4 counts (-4.32%)
+     - 80, +19.0 counts
+
+The photocharge of each frame against 80 fC includes the rise of the charge
+per count with the current: at 200 nA the channel counts 81.47 fC at
+typical (linearity bench), so even a node held perfectly still would read
+the LED frame about 1.8% low. Each run took 551 s to 616 s with four runs
+on eight cores, so the bench must get shorter before a row can run it at
+every corner in CI.
+
+1.36 Buffered input amplifier
+-----------------------------
+
+The buffered-input mode needs an amplifier that holds the photodiode node
+against VBDI by driving the input device's gate. The pole of the photodiode
+node, I / (U_T C_PD), moves by about 1,400 times over 2 nA to 200 nA and
+5 pF to 70 pF, so no fixed gain-bandwidth stays below it everywhere. A loop
+of two poles with a DC loop gain A keeps at least 45 degrees whatever the
+poles, as long as A is below about 7, so the amplifier has a low, flat gain
+and one high-impedance node, its output.
+
+A single stage with diode or long-channel loads gave a gain near 1 over the
+130 mV that the gate must swing, or needed more than 1 uA. The block is
+therefore a differential-difference amplifier: two PMOS pairs share one
+NMOS mirror, the first compares IN with a reference and the second holds
+GATE against VBDI, so the gain is the ratio of the two tail currents, about
+9. The reference is one 5/0.5 um finger of the input device at the current
+density of about 180 nA, so GATE stays near VBDI where the loop is fastest.
+The bias comes from a triode stack off VDD with its gates on BUF, and BUF
+low ties GATE to VBDI and turns the amplifier off. The first cut was made on
+a helper branch at 1f6d8cc. The following table gives its figures on the
+block benches, with the input device, a photodiode source and its
+capacitance, and INT held at 0.64 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Least phase margin, 2 nA to 200 nA, 5 pF to 70 pF
+     - 94.7 deg
+     - 89.3 deg
+     - 93.8 deg
+   * - Least DC loop gain
+     - 5.70
+     - 6.02
+     - 5.67
+   * - IN moved by a step of 2 nA to 200 nA at 20 pF, BUF high and low
+     - 16.7 and 136.9 mV
+     - 16.6 and 125.6 mV
+     - 16.9 and 154.8 mV
+   * - Settling to 1 mV after the step down, BUF high
+     - 28.8 us
+     - 32.6 us
+     - 26.2 us
+   * - Amplifier supply current, BUF high and low
+     - 0.63 uA and 16 pA
+     - 0.38 uA and 15 pA
+     - 0.95 uA and 28 pA
+
+A longer feedback tail (XMt2 at 2.5 um) raised the loop gain to about 14 and
+halved the move, but left 56.7 degrees at slow, 200 nA and 5 pF before any
+wiring is drawn, so the wider margin was kept. Twenty mismatch samples at
+typical gave 91.9 to 95.5 degrees and a move of 14.3 to 18.3 mV, and IN
+spreads by 11 mV (one sigma) at 2 nA. At power-up in the dark IN settles
+41 mV to 66 mV above the reference while GATE sits near 40 mV, and the loop
+recovers once light discharges the node. A PMOS of w=6 um in two fingers
+fell into a model bin for which ngspice reported a negative saturation
+velocity, and signoff's runs, which switch off the model checks, gave
+figures for it with no message, so the block repeats instances instead. The
+input device (w=40 um in eight fingers) shows no model warning in a plain
+ngspice run at tt.
+
+The amplifier is judged alone (rows buf_phase_margin, buf_loop_gain and
+buf_supply, planted fault buf_feedback_swapped). It is not yet connected in
+the channel: the input device's gate is on the core's VBDI port, and the
+drawn core needs a gate port of its own first.

@@ -35,6 +35,7 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 | tally_reset | trig int drain vrst vbdi pulse vdd vss | one-shot whose width and hold-off come from one NMOS pull-down and gate-capacitor element, 9/0.5 reset switch, half-size dummy, drain switch that holds the input device's drain off INT during the reset, PULSE driver (vbdi is no longer used inside) |
 | tally_mux | pd tin test vbdi vrst out vdd vss | transmission gates, TIN when TEST is high, photodiode dump to VRST |
 | tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, drain switch, trim array, detector, reset and local decoupling, drawn |
+| tally_buf | in vbdi gate buf vdd vss | amplifier of the buffered-input mode: holds IN against VBDI through the input device's gate with a loop gain of about 6, GATE on VBDI and the amplifier off while BUF is low; judged alone on its block benches, not yet connected in the channel |
 | tally_afe | pd tin test vbdi vrst trim0..trim4 pulse vdd vss | core and multiplexer |
 | tally_counter | clk rst_n pulse k[3:0] count[15:0] frame ovf | 22-bit Gray count of PULSE, frame capture and difference |
 | tally_model | i_in trim[4:0] pulse | real-number model of the core in Verilator, its parameters from block runs on the extracted core |
@@ -115,6 +116,14 @@ with DRC, LVS and the untrimmed charge at code 16 met at every corner
 (84.21, 91.60 and 77.63 fC at typical, slow and fast). The datasheet in
 `doc/` is generated from this run and from `make model` on commit 007cd19.
 
+The buffered-input amplifier (tally_buf) was added after that run and is
+judged alone on its block benches: least phase margin 94.7, 89.3 and
+93.8 degrees at typical, slow and fast against at least 45, least DC loop
+gain 5.70, 6.02 and 5.67 against at least 4, and 0.63 uA at typical against
+its 1 uA budget (buf_loop and buf_step benches, scratch runs on the commit
+that adds the block). Its mode is not yet connected in the channel (design
+notes, note 1.36).
+
 The following table gives the longest single run of each bench in that CI
 run, from the run folder's first file to its last output, with eight runs in
 parallel, and the sum over its runs. The channel bench, which took up to
@@ -149,12 +158,18 @@ results are in the corner runs document. `make tester` runs the trim search at
 the typical corner and writes the code that the channel benches use into
 `benches/trim_code.inc`.
 
+`signoff sim signoff/twilight_tally.toml pulsed --corner typical --at
+cpd=5p,20p,70p` runs the pulsed-light bench: ambient light of 2 nA, one
+k = 3 frame of 200 nA from an LED, and ambient again, counting the LED
+frame and the frame after it against their photocharge over 80 fC. No row
+uses it yet, so CI does not run it (design notes, note 1.35).
+
 `make layout` draws the core into `build/layout/tally_core.gds`. `make drc`,
 `make lvs` and `make pex` run those checks of `signoff/tally_core.toml`, and
 `make pex` also writes the extracted netlist to `build/extracted/`. Every
 bench of `signoff/twilight_tally.toml` simulates the extracted core with the
-schematic multiplexer, except the levels, capdac, detector and noise
-benches, which take the schematic blocks. The noise bench drives the input
+schematic multiplexer, except the levels, capdac, detector, noise, buf_loop
+and buf_step benches, which take the schematic blocks. The noise bench drives the input
 device and the detector apart, each at its own operating point, so it takes
 them as schematic blocks too.
 
