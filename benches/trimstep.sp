@@ -46,7 +46,8 @@ set previous = 0
 * Each ramp after the first stops at 1.1 times the time that the one before
 * took to the lower level, short of the trip and the reset, whose edges took
 * half the run time. A ramp that falls short is run again at full length.
-set t_stop = 288n
+set t_full = 288n
+set t_stop = $t_full
 set step_max = -1e9
 set step_min = 1e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -61,7 +62,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   meas tran t_low when v(xcore.int)=$&low fall=1
   if t_low <= t_high
     destroy all
-    tran 0.05n 288n 0 1n
+    tran 0.05n $t_full 0 1n
     let t_high = -1
     let t_low = -1
     meas tran t_high when v(xcore.int)=$&high fall=1

@@ -98,8 +98,9 @@ XMof1  b     vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=3 w=1.5 nf=1
 * Above the trip the mirror would pull a to VSS, and a would then slew 0.7 V
 * before the gain stage moves. The clamp holds a about 0.14 V below the gain
 * stage's trip (21 mV one sigma over mismatch) and is off well before it, and
-* its current comes from the tail, not from VDD. The diodes copy the gain stage's V_GS: the wide lower
-* one sets the margin, the upper one matches the clamp and its body effect.
+* its current comes from the tail, not from VDD. The diodes copy the gain
+* stage's V_GS: the wide lower one sets the margin, the upper one matches the
+* clamp and its body effect.
 * Bias, 1 unit of the bias diode
 XMvc1  vc    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
