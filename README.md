@@ -147,6 +147,13 @@ of the trimstep bench on one core and took 409 s.
 | detector | 3 | 12 s (fast) | 35 s |
 | offset, logic, noise, levels | 1 to 3 | under 9 s | under 9 s |
 
+The block benches of the buffered input, added after that run, took 1 s
+(buf_loop) and 12 s (buf_step) at most in the clean-clone CI of commit
+c5b0a8e. Every bench ran about 30% slower in that CI than in the one above,
+and the supply bench took 585 s, the closest of any run to the 10-minute
+limit. The pulsed bench is not run in CI; its runs took 551 s to 616 s
+(design notes, note 1.35).
+
 ## 4. Use
 
 `make typ` runs the channel bench on the extracted core at tt, 27 C and 1.8 V:
