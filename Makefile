@@ -8,6 +8,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CORES      ?= $(shell nproc)
 CORE       := signoff/tally_core.toml
 CORE_GDS   := build/layout/tally_core.gds
+WIRES      := build/wires/tally_core_est.spice
 PYTHON_EXE ?= python3
 
 include flow/counter.mk
@@ -15,7 +16,7 @@ include flow/model.mk
 include flow/logic.mk
 include flow/datasheet.mk
 
-.PHONY: all typ corners mismatch tester test pytest signoff layout drc lvs pex model datasheet
+.PHONY: all typ corners mismatch tester test pytest signoff layout drc lvs pex wires model datasheet
 
 all: counter-synth counter-cosim model-build logic-build build/synth/kit_cells.spice
 
@@ -58,7 +59,8 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: counter-synth counter-cosim model-build logic-build build/synth/kit_cells.spice $(CORE_GDS)
+signoff: counter-synth counter-cosim model-build logic-build build/synth/kit_cells.spice $(CORE_GDS) \
+	  $(WIRES)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -83,6 +85,15 @@ drc lvs: $(CORE_GDS)
 pex: $(CORE_GDS)
 	signoff run $(CORE) --only pex
 	signoff extract $(CORE) tally_core
+
+# The core schematic's wire loads, from the extracted core. Sign-off compares
+# the committed view with this one, and make wires renews it.
+$(WIRES): $(CORE_GDS) cells/tally_core.spice tally/wires.py
+	signoff extract $(CORE) tally_core
+	python3 -m tally.wires $@
+
+wires: $(WIRES)
+	cp $(WIRES) cells/tally_core_est.spice
 
 # ------------------------------------------------------------------------------
 # Model

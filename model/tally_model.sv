@@ -23,12 +23,12 @@ module tally_model (
     // Capacitance run: INT ramped by 500 nA at codes 0, 1, 2, 4, 8 and 16.
     // Every unit has its own switches, so a code holds the base and the
     // weight of each group that it turns on.
-    real c_base     = 329.7e-15;    // F
-    real c_group0   = 4.11e-15;
-    real c_group1   = 8.23e-15;
-    real c_group2   = 16.47e-15;
-    real c_group3   = 32.44e-15;
-    real c_group4   = 65.94e-15;
+    real c_base     = 329.6e-15;    // F
+    real c_group0   = 4.24e-15;
+    real c_group1   = 8.49e-15;
+    real c_group2   = 16.99e-15;
+    real c_group3   = 33.49e-15;
+    real c_group4   = 68.01e-15;
 
     // Detector runs: one ramp from mid-swing to the first reset at each of
     // 2 nA, 20 nA, 200 nA and 1 uA, at code 16. The fire level is the charge
@@ -36,10 +36,10 @@ module tally_model (
     // capacitance at code 16, so the detector's own input charge near its
     // trip is counted with it. The trip level is the fire level of the
     // slowest ramp, and the overshoot is how much lower the faster ones fire.
-    real rate0      = 5.056e3;      // V/s
-    real rate1      = 50.56e3;
-    real rate2      = 505.6e3;
-    real rate3      = 2.528e6;
+    real rate0      = 5.030e3;      // V/s
+    real rate1      = 50.30e3;
+    real rate2      = 503.0e3;
+    real rate3      = 2.515e6;
     real v_trip     = 0.5273;       // V
     real overshoot1 = 0.68e-3;      // V
     real overshoot2 = 6.50e-3;
@@ -59,9 +59,9 @@ module tally_model (
     // drawn back to PULSE falling, as a charge at code 16
     real v_rst      = 0.75;         // V
     real q_start0   = 5.29e-15;     // C
-    real q_start1   = 5.48e-15;
-    real q_start2   = 6.80e-15;
-    real q_start3   = 12.25e-15;
+    real q_start1   = 5.47e-15;
+    real q_start2   = 6.82e-15;
+    real q_start3   = 12.24e-15;
 
     // Offset run at DC, and the overload run at 200 uA into IN
     real i_leak     = 0.39e-12;     // A drawn from INT at zero input
