@@ -23,7 +23,8 @@ synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock
 OpenROAD flow.
 
 The tables and plots of sections 3 onwards are generated from one
-clean-clone CI run and one ``make model`` run, which each caption names.
+``signoff run`` on a clean clone and one ``make model`` run, which each
+caption names.
 
 2. Pins
 =======
@@ -152,7 +153,9 @@ following table, or at the supply and temperature points that a row names.
 Each row of the specification is judged by one bench. Rows marked
 "extracted" simulate the core as extracted from its layout, with the
 multiplexer as a schematic. Rows marked "schematic" are block benches that
-take the schematic blocks. Rows marked "model" come from the real-number model
+take the schematic blocks, and the trim range rows of the schematic, which
+take the core schematic with the wiring of the drawn core (tally_core_est)
+and the multiplexer. Rows marked "model" come from the real-number model
 (section 9), with its parameters from block runs on the extracted core at the
 same corner. Rows marked "RTL" and "routed gates" are the counter's bench and
 flow (section 8). Only a row whose limit is printed as stretch gates nothing.
@@ -196,11 +199,19 @@ figure).
 The tester forces 100 nA into TIN with TEST high, at 27 C and 1.8 V, measures
 the PULSE period at trial codes and picks the measured code whose charge per
 count is nearest 80 fC. Every trim unit switches its own plate between VRST
-and INT, so the array steps in binary. Its step is about 1.25% of the
-capacitance at typical and 1.54% to 1.56% at slow, against the 1.5% that
+and INT, so the array steps in binary. Its step is about 1.3% of the
+capacitance at typical and 1.58% to 1.61% at slow, against the 1.5% that
 the project's own row allows, so nearest-code trim lands within about 0.8%
-of 80 fC. Over ten mismatch samples at typical every part
-trims to within 1% (section 9).
+of 80 fC. Over ten mismatch samples at typical every part trims to within
+1% (section 9).
+
+The trim range is judged on the schematic, as the specification asks, and
+held on the extracted core as well (section 4). The extractor gives the
+reset dummy all of INT's diffusion a second time, so the extracted core
+reads about 2 fC more at code 0 than the schematic, whose wiring is taken
+from the drawn core without that junction. The range therefore closes on
+the schematic at fast above code 31 and on the extracted core at slow below
+code 0, where each view is tightest.
 
 .. include:: generated/trim_codes.rst
 
@@ -311,10 +322,10 @@ fixed-seed mismatch samples, and the logic bench's frames.
 .. include:: generated/model.rst
 
 In the logic bench the model runs at code 16 with its typical parameters.
-Its frames at 100 nA hold 290 or 291 counts at k = 3 and 9,305 or 9,306 at
-k = 8, a charge per count of 83.95 fC over the k = 8 frames, and every frame
-from k = 3 to 8 matches the PULSE edges that the bench counted (logic bench
-of make model on 007cd19).
+Its frames at 100 nA hold 289 or 290 counts at k = 3 and 9,256 or 9,257 at
+k = 8, a charge per count of 84.40 fC over the k = 8 frames, and every frame
+at 100 nA from k = 3 to 8 matches the PULSE edges that the bench counted
+(logic bench of make model on 760e08e).
 
 10. Noise
 =========

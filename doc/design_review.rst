@@ -476,3 +476,10 @@ out. Each row names the test or run that covers it.
        (design notes, note 1.36).
      - buf_loop bench (rows buf_phase_margin and buf_loop_gain), planted
        fault buf_feedback_swapped
+   * - U18
+     - The trim range, judged on the schematic, ran only extracted. The
+       schematic had no wiring, so code 31 reached 60 fC at typical.
+     - high
+     - tally_core_est carries the drawn core's wiring; units 1.40 um (design
+       notes, note 1.37).
+     - trimrange_schematic bench, rebuilt check

@@ -450,12 +450,11 @@ source and drain are one net, folded or not, so no drawing of the dummy avoids
 it while LVS still matches. Set to the dummy's own area in a scratch run, it
 accounts for 3.5 fC at code 0 at typical and 4.1 fC at slow.
 
-The sizes are set for the extracted core. On the schematics of the channel's
-configuration, which carry none of this wiring, the code 0 charge is 36.5 fC to
-45.4 fC and the high spare at fast is -3.9% to 3.0% (trimrange, 10 samples,
-run tr_schem), so that configuration needs the drawn core's layout before its
-trim rows mean anything, and the trim code of the channel benches must be
-searched again.
+The sizes were set for the extracted core. On the schematics of the
+channel's configuration, which then carried none of this wiring, the code 0
+charge was 36.5 fC to 45.4 fC and the high spare at fast -3.9% to 3.0%
+(trimrange, 10 samples, run tr_schem). Note 1.37 gives the schematic the
+drawn core's wiring.
 
 The figures come from the following runs::
 
@@ -1094,8 +1093,9 @@ therefore about 1.25 times the step at typical. The closure at both MIM
 corners with room for the trip spread of ten samples needs the range that
 a10 gives (a11 and a12 are 3% narrower and miss it), so the largest step at
 slow stays just above 1.5%, listed as open. With 1.38 um units and the
-detector of attempt 9a, the least spare over ten samples is 5.8% below at
-slow and 6.6% above at fast. The trip spread of ten samples moves the spare
+detector of attempt 9a, the least spare over ten samples on the extracted
+core was 5.8% below at slow and 6.6% above at fast, but the schematic with
+its wire loads missed at fast, so the units are 1.40 um since note 1.37. The trip spread of ten samples moves the spare
 of one sample by several percent from one drawing of the core to the next,
 so the range keeps that margin. A base of a MOS capacitor to VDD would
 spread less than the MIM, but it couples the supply to INT and was not
@@ -1181,13 +1181,13 @@ lands within 8,192 counts of it for any charge per count from 72 fC to
 1.34 Trim of ten mismatch samples
 ---------------------------------
 
-With the binary array and the detector of attempt 9a, every one of ten
-fixed-seed mismatch samples at typical trims to within 1% of 80 fC on
-transistors, from 79.62 fC to 80.54 fC. The following table gives each
-sample's codes and charges from make model on commit 007cd19 with the
+With the binary array of 1.40 um units and the detector of attempt 9a, every
+one of ten fixed-seed mismatch samples at typical trims to within 1% of
+80 fC on transistors, from 79.62 fC to 80.42 fC. The following table gives
+each sample's codes and charges from make model on commit 760e08e with the
 model's defaults of that commit. The charge on transistors is the channel's
 through the photodiode at 100 nA at the tester's code. The model picked the
-tester's code in eight samples and the next code in two.
+tester's code in seven samples and the next code in three.
 
 .. list-table::
    :header-rows: 1
@@ -1199,65 +1199,65 @@ tester's code in eight samples and the next code in two.
      - Model at the tester's code
      - Model at its own code, against 80 fC
    * - 1
-     - 13
-     - 13
-     - 80.26 fC
-     - 79.91 fC
-     - -0.11%
+     - 11
+     - 11
+     - 80.29 fC
+     - 79.98 fC
+     - -0.02%
    * - 2
-     - 10
-     - 10
-     - 80.47 fC
-     - 80.04 fC
-     - +0.05%
+     - 13
+     - 13
+     - 80.07 fC
+     - 79.78 fC
+     - -0.27%
    * - 3
+     - 11
      - 12
-     - 12
-     - 80.11 fC
-     - 79.75 fC
-     - -0.31%
+     - 79.82 fC
+     - 79.49 fC
+     - +0.58%
    * - 4
      - 12
-     - 12
-     - 79.97 fC
-     - 79.67 fC
-     - -0.42%
+     - 13
+     - 79.71 fC
+     - 79.41 fC
+     - +0.43%
    * - 5
-     - 13
-     - 14
-     - 79.62 fC
-     - 79.31 fC
-     - +0.27%
-   * - 6
-     - 13
-     - 13
-     - 80.40 fC
-     - 80.24 fC
-     - +0.30%
-   * - 7
-     - 9
      - 10
-     - 79.77 fC
-     - 79.32 fC
-     - +0.33%
-   * - 8
-     - 9
-     - 9
-     - 80.54 fC
-     - 80.20 fC
-     - +0.25%
-   * - 9
+     - 10
+     - 80.40 fC
+     - 80.07 fC
+     - +0.09%
+   * - 6
      - 10
      - 10
      - 80.06 fC
+     - 79.66 fC
+     - -0.43%
+   * - 7
+     - 11
+     - 12
      - 79.75 fC
-     - -0.31%
+     - 79.35 fC
+     - +0.36%
+   * - 8
+     - 12
+     - 12
+     - 80.28 fC
+     - 79.92 fC
+     - -0.11%
+   * - 9
+     - 13
+     - 13
+     - 80.42 fC
+     - 80.27 fC
+     - +0.34%
    * - 10
-     - 14
-     - 14
-     - 79.95 fC
-     - 79.85 fC
-     - -0.19%
+     - 15
+     - 15
+     - 79.62 fC
+     - 79.56 fC
+     - -0.55%
 
 1.35 Charge of a light step in the next frame (pulsed light, baseline)
 -----------------------------------------------------------------------
@@ -1373,3 +1373,104 @@ The amplifier is judged alone (rows buf_phase_margin, buf_loop_gain and
 buf_supply, planted fault buf_feedback_swapped). It is not yet connected in
 the channel: the input device's gate is on the core's VBDI port, and the
 drawn core needs a gate port of its own first.
+
+1.37 Trim range on the schematic
+--------------------------------
+
+The specification judges the trim range on the schematic, with junction areas
+and estimated wire loads, but the trimrange bench ran only on the extracted
+core, and the sizes of note 1.32 were set there. The schematic carried none of
+the wiring that the drawn core adds, about 155 fF on INT, 1.1 fF on each unit
+plate and up to 43 fF on each of the one-shot's nets. Without it, code 0 gave
+34.4 fC and code 31 60.1 fC at typical (scratch run of the schematic deck
+below, nominal), so no code could reach 80 fC.
+
+The schematic now carries that wiring in tally_core_est, which make wires
+generates from the extracted core (tally/wires.py). It copies the core's
+instances and adds the wiring of every inner net. INT keeps its wiring to
+VRST and to the plates, each plate takes the mean of its group, and every
+other net takes all of its wiring to VSS. The extractor gives the reset dummy,
+whose source and drain are both INT, all of INT's diffusion a second time
+(note 1.13). That is a junction that no real part has, so it is left out. The
+drawn schematic, the layout script and LVS never read the view, and the
+rebuilt check holds the committed file to one built from the current layout.
+The following table compares the estimate with the extracted core at typical,
+nominal, with 1.38 um units (scratch runs, three periods at a 4 ns step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Code 0
+     - Code 31
+   * - Schematic without wiring
+     - 34.43 fC
+     - 60.05 fC
+   * - Wiring of INT, the plates, trig and the drain
+     - 66.27 fC
+     - 94.09 fC
+   * - With the one-shot's nets
+     - 66.81 fC
+     - 94.76 fC
+   * - With every inner net (tally_core_est)
+     - 67.63 fC
+     - 95.72 fC
+   * - Extracted, the dummy's source at its own 0.35 um^2 and 2.56 um
+     - 67.48 fC
+     - 95.61 fC
+   * - Extracted
+     - 69.60 fC
+     - 97.74 fC
+
+The view with every inner net is within 0.2% of the extracted core without
+the dummy's second junction, which is worth 2.1 fC. The trimrange_schematic
+bench runs the same deck as the trimrange bench (benches/trimrange.inc) on
+tally_core_est, with chgtol at 0.1 aF, because the default of 10 fC is about
+ten trim steps of charge. In scratch runs at typical the default gave the
+same charges within 0.1%, with and without the wiring. Both decks now take
+three periods after one start-up pulse at a 4 ns step. On the schematic at
+typical this agrees with five periods after two pulses within 0.05%, and
+with a 0.5 ns step within 0.01%. The extracted deck's run fell from about
+33 s to 18 s.
+
+With the units of 1.38 um the schematic kept only 4.39% of range above
+code 31 at fast, where code 31 is lowest, while the extracted core kept 5.58%
+below code 0 at slow, where its second junction raises code 0. Both views
+must close, so the range had to widen by about the dummy's junction. The
+attempts below were run over ten samples at slow and fast on both views
+(scratch runs of the trimrange and trimrange_schematic benches, each on the
+core as changed). Each change of the layout reorders the extracted netlist,
+so its mismatch samples are drawn anew, and the extracted figures move by
+more than the change. The schematic's samples keep their draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Schematic, least spare below at slow and above at fast
+     - Extracted, least spare below at slow and above at fast
+   * - w0
+     - Unit 1.38 um, base 8.35 x 3.75 um (note 1.32)
+     - 8.12% and 4.39%
+     - 5.58% and 5.73%
+   * - w1
+     - Unit 1.41 um
+     - 7.73% and 6.13%
+     - 5.37% and 9.57%
+   * - w2
+     - Unit 1.41 um, base 8.35 x 3.65 um
+     - 8.31% and 5.71%
+     - 5.33% and 8.22%
+   * - w3
+     - Unit 1.40 um, base 8.35 x 3.70 um
+     - 8.18% and 5.31%
+     - 6.62% and 6.84%
+
+Attempt w3 is kept. It raises the largest trim step at slow from 1.53% to
+1.57% to 1.58% to 1.61% (listed as open, note 1.32), and the tester now picks
+code 11. The signoff run of make test on a clean clone of 760e08e gave the
+same trim range figures as the scratch runs, and at typical 11.8% to 18.1%
+below and 17.1% to 26.0% above on the schematic, and 10.6% to 16.1% and 19.0%
+to 26.7% on the extracted core. The trimrange_schematic bench took 34 s at
+most a run and 711 s for its thirty runs.
