@@ -128,9 +128,9 @@ The nonlinearity row is met at every corner since the detector of attempt
 the detector's lag, and the largest trim step is open at slow, where the
 MIM's units are largest against the rest of INT (note 1.32). The
 specification judges the trim range on the schematic, so the rows
-trim_low_schematic and trim_high_schematic run it on tally_core_est, and
-the rows trim_low and trim_high hold it on the extracted core as well (note 1.37).
-The core's own configuration (`signoff/tally_core.toml`) ended SIGNOFF PASS
+trim_low_schematic and trim_high_schematic run it on tally_core_est, and the
+rows trim_low and trim_high hold it on the extracted core as well (note
+1.37). The core's own configuration (`signoff/tally_core.toml`) ended SIGNOFF PASS
 in the same run, with DRC, LVS and the untrimmed charge at code 16 met at
 every corner (84.66, 92.10 and 78.03 fC at typical, slow and fast). The
 datasheet in `doc/` is generated from this run and from `make model` on
