@@ -193,6 +193,14 @@ def estimate(core_text, core_nets, instances, wire_loads):
     return "\n".join(lines)
 
 
+def core_estimate(extracted_text, core=CORE):
+    """tally_core_est for an extracted core and the core schematic's file."""
+    couplings, devices = read_extracted(extracted_text)
+    ports, nets, instances = read_core(core)
+    return estimate(core.read_text(), nets, instances,
+                    loads(couplings, plate_groups(devices), ports))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) > 1:
@@ -200,10 +208,7 @@ def main(argv=None):
         return 2
     output = Path(argv[0]) if argv else OUTPUT
     try:
-        couplings, devices = read_extracted(EXTRACTED.read_text())
-        ports, nets, instances = read_core(CORE)
-        text = estimate(CORE.read_text(), nets, instances,
-                        loads(couplings, plate_groups(devices), ports))
+        text = core_estimate(EXTRACTED.read_text())
     except (OSError, MeasurementError) as error:
         post.note(f"error: {error}")
         return 1

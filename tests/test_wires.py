@@ -16,10 +16,7 @@ EXTRACTED = (CASES / "wires_extracted.spice").read_text()
 
 def loads_of(text):
     """Loads in fF by element name, from the estimated core for this netlist."""
-    couplings, devices = wires.read_extracted(text)
-    ports, nets, instances = wires.read_core(wires.CORE)
-    estimate = wires.estimate(wires.CORE.read_text(), nets, instances,
-                              wires.loads(couplings, wires.plate_groups(devices), ports))
+    estimate = wires.core_estimate(text)
     found = re.findall(r"(?m)^(Cw_\S+)\s+(\S+)\s+(\S+)\s+([\d.]+)f$", estimate)
     return estimate, {name: (node, other, float(value)) for name, node, other, value in found}
 
