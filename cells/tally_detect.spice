@@ -42,7 +42,8 @@ XMbn12 bs11  vdd   vss   vss  sky130_fd_pr__nfet_01v8 l=10 w=0.42 nf=1
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
-* Tail, 10 units of the bias diode
+* Tail, 12 units of the bias diode. The preamplifier's current sets the lag, which
+* is longest at slow and 70 C; ten units left the nonlinearity there at 2.2%.
 XMt1   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMt2   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
@@ -62,6 +63,10 @@ XMt8   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 XMt9   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMt10  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMt11  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMt12  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PMOS pair, 8.0/0.5 um per unit in weak inversion, large for its own offset

@@ -534,6 +534,10 @@ for net, (low, high) in trunk_y.items():
 # ==============================================================================
 WMAX = 2.4          # widest finger, wider devices are folded
 
+# Devices drawn with their gate contact left of their columns. The gain
+# stage's input then sits a source column away from its output.
+GATE_LEFT = {"xmgn"}
+
 
 # The input device keeps the 5 um fingers of its schematic, because narrower
 # fingers fall into a model bin with a higher threshold and cost photodiode bias.
@@ -566,9 +570,12 @@ class Row:
         side = "top" if "nfet_01v8" in device["model"] else "bottom"
         other = "bottom" if side == "top" else "top"
         nets_, gate = terminals(device)
-        x = self.cursor[side]
+        left = device["name"].lower() in GATE_LEFT
+        # A gate contact on the left sits 0.1 um further out, so its npc
+        # clears that of a neighbour's gate contact on the right.
+        x = self.cursor[side] + (0.1 if left else 0.0)
         while True:
-            columns, gate_x, _, right = mos_plan(x, device["params"]["l"], len(nets_) - 1)
+            columns, gate_x, _, right = mos_plan(x, device["params"]["l"], len(nets_) - 1, left)
             blocking = [b for a, b in self.reserved if side == "top" and a < right + 0.3 and x - 0.3 < b]
             if blocking:
                 # A new tap segment past the reserved range
@@ -609,7 +616,8 @@ class Row:
             nets_, gate = terminals(device)
             edge = logic_top if side == "top" else self.bottom
             mos(x0, edge, side == "top", device["params"]["l"], device["params"]["w"], nets_, gate,
-                short="int" in nets_, lvt=device["model"].endswith("_lvt"))
+                gate_left=device["name"].lower() in GATE_LEFT, short="int" in nets_,
+                lvt=device["model"].endswith("_lvt"))
         tap_n = logic_top + far["top"] + 0.45
         for start, end in self.segments:
             if end > start:
@@ -662,11 +670,15 @@ row1.place(named["reset"]["xmsw"])
 row1.place(named["reset"]["xmdm"])
 # The detector's signal path and tail sit in row 1, so its fast nodes stay
 # short tracks and only trig crosses to the one-shot. The pair's two inputs
-# are placed side by side.
-fast = ["xmin", "xmref", "xmca", "xmcb", "xmla", "xmlb", "xmof1", "xmcl", "xmgn",
-        "xmgp1", "xmgp2", "xmgp3",
-        "xmp2", "xmn2", "xmp3", "xmn3", "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6",
-        "xmt7", "xmt8", "xmt9", "xmt10"]
+# are placed side by side. The mirror goes first, so the gain stage's input a
+# spans only the mirror's output, the cascode, the clamp and the gain NMOS,
+# and the source units follow the gain NMOS, so y is short too. Wiring on a
+# and y, and a's coupling to y, set most of the detector's extra lag on the
+# drawn core (design note 1.38).
+fast = ["xmlb", "xmla", "xmin", "xmref", "xmcb", "xmca", "xmcl", "xmgn",
+        "xmgp1", "xmgp2", "xmgp3", "xmp2", "xmn2", "xmp3", "xmn3", "xmof1",
+        "xmt1", "xmt2", "xmt3", "xmt4", "xmt5", "xmt6", "xmt7", "xmt8", "xmt9",
+        "xmt10", "xmt11", "xmt12"]
 for name in fast:
     row1.place(named["detect"][name])
 
@@ -719,7 +731,9 @@ for net in sorted(set.union(*(row.nets() for row in rows)) - {"int"}):
         row.channel.add(net, x, "via2")
     x += 0.8
 
-row1.channel.first = ["int"]
+# a and y take the first tracks after INT's, near the NMOS that hold most of
+# their pins, and apart from the bias lines.
+row1.channel.first = ["int", "detect/a", "detect/y"]
 row1.channel.guarded = ["int"]
 row1.channel.last = ["reset/gate"]
 for row in rows:

@@ -31,7 +31,7 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1. The counter is SystemVerilog in `rtl/`.
 |---|---|---|
 | tally_di | in out vbdi vss | common-gate input device, 40/0.5 in 8 fingers |
 | tally_capdac | top vrst trim0..trim4 vdd vss | MIM base and 31 units of 1.40 um, each switching its own plate between VRST (on) and INT (off), 5-bit binary trim |
-| tally_detect | in vref out vdd vss | PMOS pair of INT against VBDI with its tail of ten units biased in strong inversion from VDD, PMOS cascodes, an NMOS mirror load, a clamp on the mirror's output fed from the tail, a gain stage and two inverters, out low when tripped |
+| tally_detect | in vref out vdd vss | PMOS pair of INT against VBDI with its tail of twelve units biased in strong inversion from VDD, PMOS cascodes, an NMOS mirror load, a clamp on the mirror's output fed from the tail, a gain stage and two inverters, out low when tripped |
 | tally_reset | trig int drain vrst vbdi pulse vdd vss | one-shot whose width and hold-off come from one NMOS pull-down and gate-capacitor element, 9/0.5 reset switch, half-size dummy, drain switch that holds the input device's drain off INT during the reset, PULSE driver (vbdi is no longer used inside) |
 | tally_mux | pd tin test vbdi vrst out vdd vss | transmission gates, TIN when TEST is high, photodiode dump to VRST |
 | tally_core | in vbdi vrst trim0..trim4 pulse vdd vss | input device, drain switch, trim array, detector, reset and local decoupling, drawn |
