@@ -162,10 +162,14 @@ flow (section 8). Only a row whose limit is printed as stretch gates nothing.
 
 .. include:: generated/rows.rst
 
-The nonlinearity from 2 nA to 200 nA is met at every corner. The detector
-still lags 5.4 ns to 6.3 ns on the 200 nA ramp on the schematic, and about
-twice that on the extracted core, which lowers the fire level as the current
-grows (design notes, note 1.30). The rows of the project's own on that cause
+The nonlinearity from 2 nA to 200 nA is met at every corner, and at each
+crossing of 1.75 V and 1.85 V with 0 C and 70 C at the three processes, where
+it reads 0.94% to 1.81%, most at the slow process with 70 C and 1.75 V (run
+named in the corner runs, section 4). The project's row
+nonlinearity_slow_hot holds that crossing in CI. The detector still lags
+5.2 ns to 5.7 ns on the 200 nA ramp on the schematic, and nearly twice that
+on the extracted core, which lowers the fire level as the current grows
+(design notes, notes 1.30 and 1.38). The rows of the project's own on that cause
 (q_rise and detector_lag) are missed and listed with their reasons as open
 items of the sign-off, as is the largest trim step at slow (section 6).
 
@@ -189,9 +193,9 @@ section 4.
 
 .. include:: generated/charge_per_count.rst
 
-From 1 nA to 500 nA the model reads up to 0.6% below the extracted core at
-typical and fast, and 0.4% to 1.3% below it at slow (the runs named in the
-figure).
+From 1 nA to 500 nA the model reads 0.05% to 0.95% below the extracted
+core at typical, 0.07% to 0.40% below it at fast and 0.48% to 1.21% below
+it at slow (the runs named in the figure).
 
 6. Trim
 =======
@@ -200,7 +204,7 @@ The tester forces 100 nA into TIN with TEST high, at 27 C and 1.8 V, measures
 the PULSE period at trial codes and picks the measured code whose charge per
 count is nearest 80 fC. Every trim unit switches its own plate between VRST
 and INT, so the array steps in binary. Its step is about 1.3% of the
-capacitance at typical and 1.58% to 1.61% at slow, against the 1.5% that
+capacitance at typical and 1.58% to 1.60% at slow, against the 1.5% that
 the project's own row allows, so nearest-code trim lands within about 0.8%
 of 80 fC. Over ten mismatch samples at typical every part trims to within
 1% (section 9).
@@ -322,10 +326,10 @@ fixed-seed mismatch samples, and the logic bench's frames.
 .. include:: generated/model.rst
 
 In the logic bench the model runs at code 16 with its typical parameters.
-Its frames at 100 nA hold 289 or 290 counts at k = 3 and 9,256 or 9,257 at
-k = 8, a charge per count of 84.40 fC over the k = 8 frames, and every frame
+Its frames at 100 nA hold 293 or 294 counts at k = 3 and 9,403 or 9,404 at
+k = 8, a charge per count of 83.08 fC over the k = 8 frames, and every frame
 at 100 nA from k = 3 to 8 matches the PULSE edges that the bench counted
-(logic bench of make model on 760e08e).
+(logic bench of make model on a clean clone of e19dda8).
 
 10. Noise
 =========
@@ -351,7 +355,7 @@ noise of section 4, a stretch row.
 11. Layout
 ==========
 
-The following figure shows the drawn core, which is 112 um by 91 um. The 31
+The following figure shows the drawn core, which is 116 um by 92 um. The 31
 trim units sit in a common-centroid array around the base, alternating with
 dummies and inside a ring of them. The devices on INT and the detector's
 signal path sit in the first logic row under the array, the one-shot in the

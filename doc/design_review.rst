@@ -483,3 +483,9 @@ out. Each row names the test or run that covers it.
      - tally_core_est carries the drawn core's wiring; units 1.40 um (design
        notes, note 1.37).
      - trimrange_schematic bench, rebuilt check
+   * - U19
+     - Linearity ran at three corners only; at slow, 70 C and 1.75 V it read
+       2.22%, from wiring on the detector's gain input.
+     - high
+     - Short detector nodes, twelve tail units (design notes, note 1.38).
+     - row nonlinearity_slow_hot

@@ -1474,3 +1474,90 @@ same trim range figures as the scratch runs, and at typical 11.8% to 18.1%
 below and 17.1% to 26.0% above on the schematic, and 10.6% to 16.1% and 19.0%
 to 26.7% on the extracted core. The trimrange_schematic bench took 34 s at
 most a run and 711 s for its thirty runs.
+
+1.38 Nonlinearity at slow, 70 C and 1.75 V
+------------------------------------------
+
+The linearity bench ran at the three corners of the lock only. At the
+crossing of the slow process with 70 C and 1.75 V it read 2.22% against the
+2% of the specification (scratch run of signoff sim on 25f5c3e, tester code
+6). The charge per count rose 6.0% from 2 nA to 200 nA, almost in proportion
+to the current, as if about 14.5 ns of the ramp were lost each count. The
+weighted fit leaves that as a deviation of -2.2% at 200 nA. The bench
+photodiode's shunt changes the figure by 0.04 points, and INT's leakage is
+an offset, which the fit's intercept takes up.
+
+The loss is the detector's lag on the drawn core. Block runs of one ramp
+from 0.64 V at 2 nA and 200 nA on the extracted core, with a current source
+on IN, read INT when the drain switch opens. At 200 nA that is 9.43 mV below
+the 2 nA figure at the crossing, and 7.34 mV at typical (scratch runs). Runs
+with single capacitors of the extracted netlist set to zero showed where it
+comes from. The gain stage's input a carried 8.4 fF of wiring, 20 um of track
+across the mirror's 6 um devices, and 0.53 fF of it coupled a to the gain
+stage's output y. That coupling alone was worth 1.27 mV, through the stage's
+gain, and a's wiring to VSS, the tail and the bias line vbp was worth about
+0.4 mV a femtofarad. The wiring on y, n2 and trig was worth little.
+
+The layout now places the mirror first in row 1, then the pair, the cascodes,
+the clamp and the gain NMOS, so a spans about 6 um, and the gain stage's
+source units next, so y stays short. The gain NMOS is drawn with its gate
+contact on the left, so a source column lies between a's stub and y's. The
+attempts below were run at the crossing (scratch runs: the block ramps above,
+the same ramps at 500 nA, and the linearity bench where named). The release
+is the time from PULSE falling to trig rising at 500 nA. The hold-off ends
+about 12.5 ns after PULSE falls there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Ramp lost at 200 nA
+     - Release at 500 nA
+     - Nonlinearity
+   * - before
+     - 25f5c3e
+     - 9.43 mV
+     - 9.3 ns
+     - 2.22%
+   * - n1
+     - New order and gate contact; a and y share the first track after INT's
+     - 7.79 mV
+     - 12.9 ns, then a second PULSE each count
+     - 1.93%, 42.5 fC a count at 500 nA
+   * - n2
+     - As n1, a and y each on a track of its own
+     - 8.01 mV
+     - 9.4 ns
+     - not run
+   * - n3
+     - As n2, with twelve tail units in the detector instead of ten
+     - 7.50 mV
+     - 9.0 ns
+     - 1.82%
+
+Attempt n1 lost the least ramp, but the detector then released trig after
+the hold-off at 500 nA and the one-shot fired twice each count. The release
+is set by y rising through the gain stage's source units, and the bias line
+vbp, which those units share with the tail, couples to y and trig. When y
+and trig fall at the trip they pull vbp down, and it recovers over tens of
+ns, so the units source more current while the detector releases. The old layout coupled
+3.1 fF of y and 3.5 fF of trig to vbp, n1 1.8 fF of y and none of trig. A
+variant with the trickle's unit placed before the source units lost
+7.51 mV and released after 14.2 ns. Attempt n2 keeps the release but gains
+only 1.4 mV, which would leave the row near 1.97% by the slope of n1. Attempt
+n3 adds two units to the detector's tail, 0.84 uA at typical: the
+preamplifier's current sets how fast a moves near the trip, and the tail
+also pulls a down faster after the reset. It is kept.
+
+With attempt n3 the lost ramp at 200 nA is 5.11 mV at typical, 5.67 mV at
+slow and 5.21 mV at fast (7.34, 7.56 and 7.14 mV before), and the release at
+500 nA is 5.4 ns to 9.0 ns at the three corners and at 70 C and 1.75 V for
+tt and ss. The detector bench reads a lag of 5.39, 5.22 and 5.67 ns
+(6.10, 5.43 and 6.34 ns before) and the same trip, and the schematic's least
+spare above code 31 at fast is 5.77% over ten samples (scratch runs). The
+charge per count at 100 nA fell with the lag, so the tester now picks code 12
+at typical, 7 at slow and 20 at fast, one code higher than before. The new row
+nonlinearity_slow_hot runs the linearity bench at slow, 70 C and 1.75 V in
+CI. The other eleven crossings were run once outside CI, in section 4 of the
+corner runs.
