@@ -43,7 +43,8 @@ XMbn12 bs11  vdd   vss   vss  sky130_fd_pr__nfet_01v8 l=10 w=0.42 nf=1
 * Preamplifier
 * ------------------------------------------------------------------------------
 * Tail, 12 units of the bias diode. The preamplifier's current sets the lag, which
-* is longest at slow and 70 C; ten units left the nonlinearity there at 2.2%.
+* is longest at slow and 70 C; two units more than before took the ramp lost at
+* 200 nA there from 8.0 mV to 7.5 mV on the drawn core (design note 1.38).
 XMt1   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMt2   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
