@@ -166,7 +166,17 @@ The nonlinearity from 2 nA to 200 nA is met at every corner, and at each
 crossing of 1.75 V and 1.85 V with 0 C and 70 C at the three processes, where
 it reads 0.94% to 1.81%, most at the slow process with 70 C and 1.75 V (run
 named in the corner runs, section 4). The project's row
-nonlinearity_slow_hot holds that crossing in CI. The detector still lags
+nonlinearity_slow_hot holds that crossing in CI. The nonlinearity is the
+largest deviation of the count rate from a straight line, with slope and
+intercept free, fitted to the rate at 2, 5, 10, 20, 50, 100 and 200 nA at the
+trim code of the process (the tester's code at 27 C and 1.8 V) with weights
+of the inverse square of the rate, as a percentage of the rate. The figure
+depends on that definition: refitted through the origin, as a constant
+charge per count, the same points of the signoff run give 1.84%, 2.06% and
+1.93% at typical, slow and fast, and with slope and intercept free on 2, 5,
+20, 100 and 200 nA alone, 1.08%, 1.24% and 0.99% (arithmetic on the
+linearity bench's points of the clean-clone CI of e19dda8). The rise of the
+charge per count itself is the row q_rise. The detector still lags
 5.2 ns to 5.7 ns on the 200 nA ramp on the schematic, and nearly twice that
 on the extracted core, which lowers the fire level as the current grows
 (design notes, notes 1.30 and 1.38). The rows of the project's own on that cause
@@ -227,6 +237,13 @@ The one-shot fires again while trig stays asserted, so the loop never rests
 below the trip level, and a photocurrent far above the range (up to 200 uA)
 only makes the one-shot fire at its hold-off period. Once the current comes
 back into range, the period settles as the photodiode node recovers.
+
+The start-up benches ramp VDD from 0 V to the corner's supply over 2 us
+through 1 ohm, with VBDI and VRST already at their levels, and the figures
+below hold for that ramp. A slower supply ramp, or VBDI and VRST ramped
+together with VDD, was not run. While VDD is still low, the one-shot's
+starved width element, whose pull-down has its gate on VDD, is slower, so
+PULSE can then be wider than these figures.
 
 .. include:: generated/startup.rst
 

@@ -110,10 +110,10 @@ temperature or samples, the span is given.
 | Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.28% to 1.29% | 1.58% to 1.60% | 1.03% to 1.09% | extracted | missed at slow, open |
 | Smallest trim step, 10 samples (trimstep) | at least 0.3% | 0.87% to 0.89% | 1.04% to 1.07% | 0.69% to 0.71% | extracted | met |
 | Supply current at 100 nA with the counter (supply) | at most 10 uA | 8.41 uA | | | extracted | met |
-| Power-up and overload recovery to steady period (startup) | at most 100 us | 29.36 us | 27.49 us | 32.67 us | extracted | met |
-| Longest reset pulse, power-up and overload (startup) | at most 50 ns | 8.14 ns | 7.16 ns | 6.95 ns | extracted | met |
-| Dark power-up, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.00 us | 37.17 us | 43.00 us | extracted | met |
-| Longest reset pulse, dark power-up (startup_dark) | at most 50 ns | 8.10 ns | 7.08 ns | 6.93 ns | extracted | met |
+| Power-up, VDD ramped over 2 us with VBDI and VRST up, and overload recovery to steady period (startup) | at most 100 us | 29.36 us | 27.49 us | 32.67 us | extracted | met |
+| Longest reset pulse, power-up with the same ramp and overload (startup) | at most 50 ns | 8.14 ns | 7.16 ns | 6.95 ns | extracted | met |
+| Dark power-up with the same ramp, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.00 us | 37.17 us | 43.00 us | extracted | met |
+| Longest reset pulse, dark power-up with the same ramp (startup_dark) | at most 50 ns | 8.10 ns | 7.08 ns | 6.93 ns | extracted | met |
 | PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.75 to 4.52 ns | 4.46 to 5.32 ns | 3.24 to 3.95 ns | extracted | met |
 | Shortest re-fire period in overload (reset) | at least 10 ns | 14.23 ns | 16.67 ns | 12.47 ns | extracted | met |
 | Input device's drain below INT halfway through the reset (reset) | at least 150 mV | 262.2 mV | 262.5 mV | 262.7 mV | extracted | met |
@@ -129,11 +129,12 @@ temperature or samples, the span is given.
 | Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate (flow) | at least 0 ns | 1.23 ns | | | routed gates | met |
 | Worst hold slack, same corners (flow) | at least 0 ns | 0.17 ns | | | routed gates | met |
 
-The nonlinearity is met at every corner, and at the slow process with 70 C
-and 1.75 V, the crossing with the least margin, which the project's row
-nonlinearity_slow_hot runs in CI. All twelve crossings of 1.75 V and 1.85 V
-with 0 C and 70 C at the three processes read 0.94% to 1.81%, run once
-outside CI on the circuit of e19dda8 (`doc/corners.rst`, section 4). Before
+The nonlinearity, as the datasheet's section 4 defines its fit, is met at
+every corner, and at the slow process with 70 C and 1.75 V, the crossing
+with the least margin, which the project's row nonlinearity_slow_hot runs
+in CI. All twelve crossings of 1.75 V and 1.85 V with 0 C and 70 C at the
+three processes read 0.94% to 1.81%, run once outside CI on the circuit of
+e19dda8 (`doc/corners.rst`, section 4). Before
 the detector's fast nodes were drawn short and its tail grew to twelve
 units, that crossing read 2.22% (design notes, note 1.38). The q_rise and
 detector_lag rows are open for the detector's lag, and the largest trim step is open at slow, where the
