@@ -10,10 +10,11 @@
 * ------------------------------------------------------------------------------
 
 * Sets the charge at code 0. The detector, the reset switch and the wiring put
-* the rest of code 0 on INT, so this size follows them. The extractor counts
-* INT's diffusion twice on the reset dummy, which raises code 0 at slow on the
-* extracted core alone, and 3.70 um keeps 5% of range below it there.
-XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=3.70
+* the rest of code 0 on INT, so this size follows them. It centres the range
+* between code 0 at slow on the extracted core, where the extractor counts
+* INT's diffusion twice on the reset dummy, and code 31 at fast on the schematic
+* with its wire loads, so each end keeps 5% over the detector's offset spread.
+XCbase top vss sky130_fd_pr__cap_mim_m3_1 w=8.35 l=3.55
 
 * ------------------------------------------------------------------------------
 * Complement of each trim bit

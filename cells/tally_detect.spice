@@ -70,11 +70,13 @@ XMt11  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 XMt12  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* PMOS pair, 8.0/0.5 um per unit in weak inversion, large for its own offset
-XMin   pa    in    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=8.0 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMref  pb    vref  tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=8.0 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS pair in weak inversion. Its offset sets most of the spread of the charge
+* per count over mismatch (4.1 mV one sigma at 8 um), so it is 14 um wide, and
+* short, because its gate area on the tail costs lag (design note 1.39).
+XMin   pa    in    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=14 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMref  pb    vref  tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=14 nf=1
++ ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * Cascodes with their gates on VSS keep the pair's drain capacitance off a.
 * Their sources sit one |V_GS| above VSS, which leaves the pair about 0.3 V

@@ -85,12 +85,13 @@ XMwn4 width wb2 vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * Hold-off, from the end of the pulse, starved like the width element
 * ------------------------------------------------------------------------------
 * hr is held at VDD while PULSE is high and falls through three units of the
-* width pull-down onto two units of its capacitor, so the hold-off is about
-* six discharges of wr and tracks the width over the corners. The re-fire
-* period in overload is then 13 ns to 21 ns on the extracted core. VBDI is no
-* longer used here.
+* width pull-down onto three units of its capacitor, so the hold-off is about
+* nine discharges of wr and tracks the width over the corners. The detector
+* must release trig within it. With two units, one mismatch sample of the
+* schematic with its wire loads released trig after the hold-off at slow and
+* fired twice per count (design note 1.39).
 
-* Precharge, W = 1.68 um fills the 80 fF of hr well within the shortest pulse
+* Precharge, W = 1.68 um fills the 120 fF of hr well within the shortest pulse
 XMhp1 hr   pn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
 * Switch, as XMwn1
@@ -106,10 +107,12 @@ XMhs2 hs2  vdd  hs3  vss sky130_fd_pr__nfet_01v8 l=6 w=0.8 nf=1
 XMhs3 hs3  vdd  vss  vss sky130_fd_pr__nfet_01v8 l=6 w=0.8 nf=1
 + ad=0.23 as=0.23 pd=2.18 ps=2.18
 
-* Two units of XMcw, twice its capacitance
+* Three units of XMcw, three times its capacitance
 XMch1 vss  hr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
 + ad=0.9 as=0.9 pd=6.78 ps=6.78
 XMch2 vss  hr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
++ ad=0.9 as=0.9 pd=6.78 ps=6.78
+XMch3 vss  hr   vss  vss sky130_fd_pr__nfet_01v8 l=1.5 w=3.1 nf=1
 + ad=0.9 as=0.9 pd=6.78 ps=6.78
 
 * Two minimum inverters, as the width chain, so hold follows hr
