@@ -23,7 +23,7 @@ module tally_model (
     // Capacitance run: INT ramped by 500 nA at codes 0, 1, 2, 4, 8 and 16.
     // Every unit has its own switches, so a code holds the base and the
     // weight of each group that it turns on.
-    real c_base     = 330.0e-15;    // F
+    real c_base     = 338.0e-15;    // F
     real c_group0   = 4.24e-15;
     real c_group1   = 8.49e-15;
     real c_group2   = 16.99e-15;
@@ -36,36 +36,36 @@ module tally_model (
     // capacitance at code 16, so the detector's own input charge near its
     // trip is counted with it. The trip level is the fire level of the
     // slowest ramp, and the overshoot is how much lower the faster ones fire.
-    real rate0      = 5.024e3;      // V/s
-    real rate1      = 50.24e3;
-    real rate2      = 502.4e3;
-    real rate3      = 2.512e6;
-    real v_trip     = 0.5277;       // V
-    real overshoot1 = 0.02e-3;      // V
-    real overshoot2 = 4.61e-3;
-    real overshoot3 = 18.66e-3;
-    real delay0     = 2.03e-9;      // s, trig to PULSE rising
-    real delay1     = 2.01e-9;
-    real delay2     = 1.99e-9;
-    real delay3     = 1.99e-9;
-    real width0     = 4.09e-9;      // s, PULSE high
-    real width1     = 4.09e-9;
-    real width2     = 4.09e-9;
-    real width3     = 4.09e-9;
+    real rate0      = 4.926e3;      // V/s
+    real rate1      = 49.26e3;
+    real rate2      = 492.6e3;
+    real rate3      = 2.463e6;
+    real v_trip     = 0.5274;       // V
+    real overshoot1 = 0.10e-3;      // V
+    real overshoot2 = 4.75e-3;
+    real overshoot3 = 19.09e-3;
+    real delay0     = 2.23e-9;      // s, trig to PULSE rising
+    real delay1     = 2.05e-9;
+    real delay2     = 2.04e-9;
+    real delay3     = 2.04e-9;
+    real width0     = 4.11e-9;      // s, PULSE high
+    real width1     = 4.11e-9;
+    real width2     = 4.12e-9;
+    real width3     = 4.12e-9;
 
     // Same runs: VRST, and the charge that INT gives up as it restarts (the
     // reset switch's own, the drain's share once the drain switch closes and
     // the photocurrent held on the drain meanwhile), from INT on its new ramp
     // drawn back to PULSE falling, as a charge at code 16
     real v_rst      = 0.75;         // V
-    real q_start0   = 5.60e-15;     // C
-    real q_start1   = 5.78e-15;
-    real q_start2   = 7.09e-15;
-    real q_start3   = 12.48e-15;
+    real q_start0   = 6.13e-15;     // C
+    real q_start1   = 6.43e-15;
+    real q_start2   = 7.89e-15;
+    real q_start3   = 13.32e-15;
 
     // Offset run at DC, and the overload run at 200 uA into IN
     real i_leak     = 0.39e-12;     // A drawn from INT at zero input
-    real t_holdoff  = 18.93e-9;     // s, shortest PULSE period
+    real t_holdoff  = 25.53e-9;     // s, shortest PULSE period
 
     initial begin
         void'($value$plusargs("c_base=%e", c_base));
