@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tally import MeasurementError
+from tally import MeasurementError, wrdata
 
 
 class Edges(NamedTuple):
@@ -120,3 +120,9 @@ def min_interval(edge_times):
     if edge_times.size < 2:
         raise MeasurementError(f"{edge_times.size} edges, at least 2 needed")
     return float(np.min(np.diff(edge_times)))
+
+
+def pulse_rises(path, vdd):
+    """Rising edges of v(pulse) in a wrdata file."""
+    data = wrdata.read(path, ["time", "v(pulse)"])
+    return find_edges(data["time"], data["v(pulse)"], vdd).rising

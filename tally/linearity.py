@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from tally import MeasurementError, edges, post, wrdata
+from tally import MeasurementError, edges, post
 
 MAIN_NA = (2, 5, 10, 20, 50, 100, 200)
 WIDE_NA = (1,) + MAIN_NA + (500,)
@@ -42,10 +42,9 @@ def nonlinearity_pct(current, rate):
 
 def period_from_file(path, vdd):
     """Mean PULSE period of one linearity run."""
-    data = wrdata.read(path, ["time", "v(pulse)"])
-    found = edges.find_edges(data["time"], data["v(pulse)"], vdd)
+    rising = edges.pulse_rises(path, vdd)
     try:
-        return edges.mean_period(found.rising, skip=SKIP_EDGES,
+        return edges.mean_period(rising, skip=SKIP_EDGES,
                                  min_periods=MIN_PERIODS)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None

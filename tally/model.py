@@ -5,7 +5,6 @@
 
 import argparse
 import csv
-import re
 import subprocess
 
 import numpy as np
@@ -77,20 +76,11 @@ def input_current(photocurrent, ramps):
 # Model runs
 # ------------------------------------------------------------------------------
 
-FIGURE = re.compile(r"(?m)^q_fc = (\S+)\s*$")
-
-
 def charge_from_output(text):
     """Charge per count in coulombs from the model run's output."""
-    found = FIGURE.findall(text)
-    if len(found) != 1:
-        raise MeasurementError(f"the model run printed {len(found)} q_fc lines, not 1")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"garbled q_fc line: {found[0]!r}") from None
-    if not np.isfinite(value) or value <= 0:
-        raise MeasurementError(f"the model run gave q_fc = {found[0]}")
+    value = post.logged_value(text, "q_fc")
+    if value <= 0:
+        raise MeasurementError(f"the model run gave q_fc = {value:g}")
     return 1e-15 * value
 
 

@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +34,28 @@ def env_float(name):
         raise MeasurementError(f"{name} is not a number: {text!r}") from None
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite: {text!r}")
+    return value
+
+
+def read_log(folder, name="run.log"):
+    """Text of a log in the run folder, failing if it is missing."""
+    path = folder / name
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    return path.read_text(errors="replace")
+
+
+def logged_value(text, name):
+    """The one number that a deck echoed into its log as 'name = value'."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} lines give {name} in the run log, one must")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{name} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite: {found[0]!r}")
     return value
 
 

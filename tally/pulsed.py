@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 
 import numpy as np
@@ -17,17 +16,10 @@ SETUP = ("ambient_na", "led_na", "led_start_us", "frame_us")
 
 def read_setup(text):
     """Light and LED window that the deck echoed into its log."""
-    setup = {}
+    setup = {name: post.logged_value(text, name) for name in SETUP}
     for name in SETUP:
-        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(found) != 1:
-            raise MeasurementError(f"{len(found)} lines give {name} in the run log, one must")
-        try:
-            setup[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"{name} is not a number: {found[0]!r}") from None
-        if not np.isfinite(setup[name]) or setup[name] < 0:
-            raise MeasurementError(f"{name} must be finite and not negative, not {found[0]}")
+        if setup[name] < 0:
+            raise MeasurementError(f"{name} must not be negative, not {setup[name]:g}")
     if setup["frame_us"] <= 0:
         raise MeasurementError("the frame must be longer than zero")
     return setup
@@ -71,10 +63,7 @@ def main(argv=None):
 
     folder = post.run_dir(arguments.folder)
     vdd = post.env_float("SIGNOFF_VDD")
-    log = folder / arguments.log
-    if not log.is_file():
-        raise MeasurementError(f"{log} does not exist")
-    setup = read_setup(log.read_text(errors="replace"))
+    setup = read_setup(post.read_log(folder, arguments.log))
 
     data = wrdata.read(folder / arguments.file, ["time", "v(pulse)"])
     rising = edges.find_edges(data["time"], data["v(pulse)"], vdd).rising

@@ -4,12 +4,11 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 
 import numpy as np
 
-from tally import MeasurementError, edges, post, wrdata
+from tally import MeasurementError, edges, post
 
 CHARGE_FC = 80.0
 SKIP = 1
@@ -22,15 +21,9 @@ SPREAD = 0.02
 
 def read_current(text):
     """Photocurrent that the deck echoed into its log, in amperes."""
-    found = re.findall(r"(?m)^iph_na = (\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasurementError(f"{len(found)} lines give iph_na in the run log, one must")
-    try:
-        current = float(found[0]) * 1e-9
-    except ValueError:
-        raise MeasurementError(f"iph_na is not a number: {found[0]!r}") from None
-    if not np.isfinite(current) or current <= 0:
-        raise MeasurementError(f"iph_na must be finite and positive, not {found[0]}")
+    current = post.logged_value(text, "iph_na") * 1e-9
+    if current <= 0:
+        raise MeasurementError(f"iph_na must be positive, not {current * 1e9:g}")
     return current
 
 
@@ -58,12 +51,6 @@ def charge_per_count(rising, current, skip=SKIP, periods=PERIODS, spread=SPREAD)
     return current * mean * 1e15
 
 
-def code_charge(folder, name, current, vdd):
-    data = wrdata.read(folder / name, ["time", "v(pulse)"])
-    rising = edges.find_edges(data["time"], data["v(pulse)"], vdd).rising
-    return charge_per_count(rising, current)
-
-
 @post.guarded
 def main(argv=None):
     parser = argparse.ArgumentParser(
@@ -78,13 +65,10 @@ def main(argv=None):
 
     folder = post.run_dir(arguments.folder)
     vdd = post.env_float("SIGNOFF_VDD")
-    log = folder / arguments.log
-    if not log.is_file():
-        raise MeasurementError(f"{log} does not exist")
-    current = read_current(log.read_text(errors="replace"))
+    current = read_current(post.read_log(folder, arguments.log))
 
-    q_low = code_charge(folder, arguments.low, current, vdd)
-    q_high = code_charge(folder, arguments.high, current, vdd)
+    q_low = charge_per_count(edges.pulse_rises(folder / arguments.low, vdd), current)
+    q_high = charge_per_count(edges.pulse_rises(folder / arguments.high, vdd), current)
     return [
         ("q0_fc", q_low),
         ("low_spare_pct", 100.0 * (1 - q_low / CHARGE_FC)),
