@@ -70,8 +70,8 @@ XMt11  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 XMt12  tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 l=1 w=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* PMOS pair in weak inversion. Its offset sets most of the spread of the charge
-* per count over mismatch (4.1 mV one sigma at 8 um), so it is 14 um wide, and
+* PMOS pair in weak inversion. Its offset, 3.1 mV one sigma, sets most of the
+* spread of the charge per count over mismatch, so it is wide, and it is
 * short, because its gate area on the tail costs lag (design note 1.39).
 XMin   pa    in    tail  vdd  sky130_fd_pr__pfet_01v8 l=0.5 w=14 nf=1
 + ad=4.06 as=4.06 pd=28.58 ps=28.58

@@ -87,9 +87,9 @@ XMwn4 width wb2 vss  vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * hr is held at VDD while PULSE is high and falls through three units of the
 * width pull-down onto three units of its capacitor, so the hold-off is about
 * nine discharges of wr and tracks the width over the corners. The detector
-* must release trig within it. With two units, one mismatch sample of the
-* schematic with its wire loads released trig after the hold-off at slow and
-* fired twice per count (design note 1.39).
+* must release trig within it at every mismatch sample, and most of all on
+* the schematic with its wire loads at slow, where it releases last (design
+* note 1.39).
 
 * Precharge, W = 1.68 um fills the 120 fF of hr well within the shortest pulse
 XMhp1 hr   pn   vdd  vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1

@@ -164,7 +164,7 @@ flow (section 8). Only a row whose limit is printed as stretch gates nothing.
 
 The nonlinearity from 2 nA to 200 nA is met at every corner, and at each
 crossing of 1.75 V and 1.85 V with 0 C and 70 C at the three processes, where
-it reads 0.94% to 1.81%, most at the slow process with 70 C and 1.75 V (run
+it reads 0.88% to 1.86%, most at the slow process with 70 C and 1.75 V (run
 named in the corner runs, section 4). The project's row
 nonlinearity_slow_hot holds that crossing in CI. The nonlinearity is the
 largest deviation of the count rate from a straight line, with slope and
@@ -172,14 +172,14 @@ intercept free, fitted to the rate at 2, 5, 10, 20, 50, 100 and 200 nA at the
 trim code of the process (the tester's code at 27 C and 1.8 V) with weights
 of the inverse square of the rate, as a percentage of the rate. The figure
 depends on that definition: refitted through the origin, as a constant
-charge per count, the same points of the signoff run give 1.84%, 2.06% and
-1.93% at typical, slow and fast, and with slope and intercept free on 2, 5,
-20, 100 and 200 nA alone, 1.08%, 1.24% and 0.99% (arithmetic on the
-linearity bench's points of the clean-clone CI of e19dda8). The rise of the
+charge per count, the same points of the signoff run give 1.75%, 2.02% and
+1.83% at typical, slow and fast, and with slope and intercept free on 2, 5,
+20, 100 and 200 nA alone, 1.03%, 1.24% and 0.94% (arithmetic on the
+linearity bench's points of the clean-clone CI of 25897a0). The rise of the
 charge per count itself is the row q_rise. The detector still lags
-5.2 ns to 5.7 ns on the 200 nA ramp on the schematic, and nearly twice that
+5.6 ns to 5.9 ns on the 200 nA ramp on the schematic, and nearly twice that
 on the extracted core, which lowers the fire level as the current grows
-(design notes, notes 1.30 and 1.38). The rows of the project's own on that cause
+(design notes, notes 1.30, 1.38 and 1.39). The rows of the project's own on that cause
 (q_rise and detector_lag) are missed and listed with their reasons as open
 items of the sign-off, as is the largest trim step at slow (section 6).
 
@@ -203,8 +203,8 @@ section 4.
 
 .. include:: generated/charge_per_count.rst
 
-From 1 nA to 500 nA the model reads 0.05% to 0.95% below the extracted
-core at typical, 0.07% to 0.40% below it at fast and 0.48% to 1.21% below
+From 1 nA to 500 nA the model reads 0.14% to 0.80% below the extracted
+core at typical, 0.06% to 0.54% below it at fast and 0.59% to 1.34% below
 it at slow (the runs named in the figure).
 
 6. Trim
@@ -214,7 +214,7 @@ The tester forces 100 nA into TIN with TEST high, at 27 C and 1.8 V, measures
 the PULSE period at trial codes and picks the measured code whose charge per
 count is nearest 80 fC. Every trim unit switches its own plate between VRST
 and INT, so the array steps in binary. Its step is about 1.3% of the
-capacitance at typical and 1.58% to 1.60% at slow, against the 1.5% that
+capacitance at typical and 1.54% to 1.57% at slow, against the 1.5% that
 the project's own row allows, so nearest-code trim lands within about 0.8%
 of 80 fC. Over ten mismatch samples at typical every part trims to within
 1% (section 9).
@@ -225,7 +225,11 @@ reset dummy all of INT's diffusion a second time, so the extracted core
 reads about 2 fC more at code 0 than the schematic, whose wiring is taken
 from the drawn core without that junction. The range therefore closes on
 the schematic at fast above code 31 and on the extracted core at slow below
-code 0, where each view is tightest.
+code 0, where each view is tightest. The detector's input offset, 3.1 mV
+one sigma with its pair of 14/0.5 um or 1.4% of the 0.22 V swing, sets most
+of each end's spread over mismatch, and the base capacitor centres the range
+between those two ends. The project's row trim_high_schematic_fast holds the
+schematic at fast over thirty samples (design notes, note 1.39).
 
 .. include:: generated/trim_codes.rst
 
@@ -343,10 +347,10 @@ fixed-seed mismatch samples, and the logic bench's frames.
 .. include:: generated/model.rst
 
 In the logic bench the model runs at code 16 with its typical parameters.
-Its frames at 100 nA hold 293 or 294 counts at k = 3 and 9,403 or 9,404 at
-k = 8, a charge per count of 83.08 fC over the k = 8 frames, and every frame
+Its frames at 100 nA hold 288 or 289 counts at k = 3 and 9,243 or 9,244 at
+k = 8, a charge per count of 84.52 fC over the k = 8 frames, and every frame
 at 100 nA from k = 3 to 8 matches the PULSE edges that the bench counted
-(logic bench of make model on a clean clone of e19dda8).
+(logic bench, ``python3 -m tally.logic``, on a clean clone of c132088).
 
 10. Noise
 =========
@@ -372,7 +376,7 @@ noise of section 4, a stretch row.
 11. Layout
 ==========
 
-The following figure shows the drawn core, which is 116 um by 92 um. The 31
+The following figure shows the drawn core, which is 117 um by 92 um. The 31
 trim units sit in a common-centroid array around the base, alternating with
 dummies and inside a ring of them. The devices on INT and the detector's
 signal path sit in the first logic row under the array, the one-shot in the

@@ -489,3 +489,10 @@ out. Each row names the test or run that covers it.
      - high
      - Short detector nodes, twelve tail units (design notes, note 1.38).
      - row nonlinearity_slow_hot
+   * - U20
+     - Over thirty samples code 31 at fast kept 3.23%, from the detector
+       pair's offset, and one slow sample fired twice unseen.
+     - medium
+     - Pair 14/0.5 um, centred base, longer hold-off; the bench fails on a
+       double fire (design notes, note 1.39).
+     - row trim_high_schematic_fast

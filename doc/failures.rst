@@ -1561,3 +1561,106 @@ at typical, 7 at slow and 20 at fast, one code higher than before. The new row
 nonlinearity_slow_hot runs the linearity bench at slow, 70 C and 1.75 V in
 CI. The other eleven crossings were run once outside CI, in section 4 of the
 corner runs.
+
+1.39 Trim range over thirty samples
+-----------------------------------
+
+The trim range rows ran ten fixed mismatch samples at each corner, and the
+least spare above code 31 at fast, where code 31 is lowest, was 5.8% on the
+schematic with its wire loads. Thirty samples of the same bench at fast read
+3.23% (sample 12) and 4.33% (sample 22), two of thirty below 5%, with a mean
+of 8.29% and one sigma of 2.52 points (scratch signoff sim of e5c6357). The
+extracted core kept 5.13% over its own thirty samples. The new row
+trim_high_schematic_fast holds the schematic at fast over thirty samples in
+CI; the thirty share their first ten with the row trim_high_schematic.
+
+The spread comes from the detector's input pair. Its PMOS of 8/0.5 um give
+4.1 mV of offset, one sigma, by the kit's matching constant, against a swing
+of about 0.22 V from VRST to the trip, and the detector bench read 4.05 mV
+over thirty samples at fast. The capacitance barely moves. With the pair's
+mismatch switched off in scratch runs (a large mult on the pair alone, which
+the kit's models use only in the mismatch term), the spare at fast read
+6.77% to 9.19% over the same thirty samples, one sigma 0.54 points against
+2.52.
+
+The same thirty samples at slow showed a fault that the bench could not
+see. Sample 12 fired twice per count at code 0: the detector released trig
+about 2 ns after the one-shot's hold-off had ended, so the latch set again.
+The bench took the mean of three periods, 44 fC, and printed 44.8% of spare
+below code 0, a pass. The release is set by y rising through the gain
+stage's source units. On the schematic with its wire loads, over the other
+samples, the least time from the release to the end of the hold-off was
+2.3 ns at fast, 0.9 ns at typical and -0.5 ns at slow (sample 19 released
+late but did not fire again). On the extracted core at slow it was 4.6 ns.
+There y and trig couple to the bias line, which speeds the release (note
+1.38), while the schematic's wire loads take that wiring to VSS. Figures
+from scratch runs of the thirty samples with trig, the hold-off and PULSE
+saved.
+
+The benches now write PULSE and tally/trimrange.py takes the charge per
+count from three periods after the first count, and fails when any one
+period lies more than 2% from their mean. The attempts below were run over
+thirty samples (scratch runs of signoff sim on the working circuit). The
+release column is the least time from trig's release to the end of the
+hold-off, on the schematic at slow, code 0 and code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Schematic above code 31 at fast
+     - Extracted below code 0 at slow
+     - Detector lag, typical, slow and fast
+     - Release
+   * - before
+     - e5c6357
+     - 3.23% least, mean 8.29%, sigma 2.52
+     - 7.22% least, mean 9.81%, sigma 1.57
+     - 5.39, 5.22 and 5.67 ns
+     - sample 12 fired twice, -0.5 ns for the rest
+   * - r1
+     - Pair 16/0.5 um
+     - 8.39% least, mean 12.33%, sigma 1.89
+     - 1.62% least, eight below 5%
+     - 5.70, 5.78 and 5.89 ns
+     - three samples fired twice
+   * - r2
+     - Pair 14/0.5 um, base 8.35 x 3.48 um, a third hold-off capacitor unit
+     - 5.97% least, mean 10.01%, sigma 1.96
+     - 6.64% least, mean 8.45%, sigma 1.13
+     - 5.86, 5.62 and 5.60 ns
+     - 4.7 ns
+   * - r3
+     - As r2, base 8.35 x 3.55 um
+     - 6.27% least, mean 10.32%, sigma 1.97
+     - 6.10% least, mean 8.07%, sigma 1.26
+     - 5.86, 5.62 and 5.60 ns
+     - 4.7 ns
+
+The pair's gate adds capacitance on INT, which raised the whole range by
+about four points in r1, and its gate and junctions on the tail slow the
+detector. At 16 um the lag at slow grew by over a tenth, so r1 was left out
+before its range was centred. Attempt r3 is kept. Its pair of 14/0.5 um has
+3.1 mV of offset, one sigma. The base capacitor centres the range between
+the two tightest ends, code 31 at fast on the schematic and code 0 at slow
+on the extracted core, whose second junction on the reset dummy raises code
+0 (note 1.37). Each end keeps about 2.5 sigma over 5% on its view. A third
+unit on the hold-off's capacitor makes the hold-off about nine discharges of
+the width capacitor instead of six. The shortest re-fire period in overload
+is now 17.6 ns to 23.0 ns, and the planted fault holdoff_length, which cuts
+the hold-off pull-down's length fourfold, still reads 9.2 ns at fast against
+10 ns.
+
+In the clean-clone CI of 25897a0 the new row read 6.27% to 14.89% over its
+thirty samples, the ten-sample rows held at every corner on both views, and
+trim_step_max at slow read 1.54% to 1.57% (1.58% to 1.60% before), because
+the pair adds capacitance to INT. q_rise read 2.90%, 3.17% and 3.66%
+(3.08%, 3.32% and 3.88% before), the nonlinearity 1.29%, 1.52% and 1.20%,
+and 1.86% at slow, 70 C and 1.75 V. The detector bench's lag, a listed miss,
+grew by 0.47 ns and 0.40 ns at typical and slow, under a tenth, and fell by
+0.07 ns at fast. The supply rose from 8.41 uA to 8.59 uA and the tester now
+picks code 11 at typical, 6 at slow and 18 at fast. Thirty samples at every
+corner on both views, outside CI on the same commit, are in section 5 of the
+corner runs, and the least spare is 6.10%. The other crossings of the
+nonlinearity read 0.88% to 1.86% (section 4 there).

@@ -58,7 +58,7 @@ detector's mirror comes first and the gain stage's input and output take the
 first tracks after INT's, so the gain stage's input carries 4.5 fF of wiring
 and 0.03 fF of it to the output (extraction of e19dda8): that wiring set most
 of the detector's extra lag on the drawn core (design notes, note 1.38). The
-core is 116 x 92 um and passes DRC (KLayout and Magic) and LVS (Magic and
+core is 117 x 92 um and passes DRC (KLayout and Magic) and LVS (Magic and
 netgen).
 
 ![tally_core layout](doc/layout_core.png)
@@ -78,8 +78,8 @@ is held on both.
 ## 3. Results
 
 Every figure below comes from the `signoff run signoff/twilight_tally.toml`
-of the clean-clone CI of commit e19dda8 (`bash .ci/run` with an empty HOME,
-1,532 s for the channel's rows and planted faults on 8 cores, 1,593 s for all
+of the clean-clone CI of commit 25897a0 (`bash .ci/run` with an empty HOME,
+1,481 s for the channel's rows and planted faults on 8 cores, 1,529 s for all
 of the CI), at the corner named, with the bench of the row in brackets.
 That run ended SIGNOFF OPEN, with the open items of `signoff/pending` and
 every planted fault caught. The corners are typical (tt, 27 C, 1.8 V), slow
@@ -91,39 +91,40 @@ temperature or samples, the span is given.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| Charge per count after trim at 100 nA, code 12 (trim) | 79.2 fC to 80.8 fC | 79.92 fC | | | extracted | met |
-| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 79.73 to 80.08 fC | 80.36 to 80.69 fC | 79.70 to 80.09 fC | extracted | met |
-| Trim spare below code 0, 10 samples (trimrange_schematic) | at least 5% | 11.4% to 17.7% | 7.8% to 14.3% | 14.9% to 21.0% | schematic with wire loads | met |
-| Trim spare above code 31, 10 samples (trimrange_schematic) | at least 5% | 17.6% to 26.6% | 26.8% to 39.1% | 5.8% to 13.9% | schematic with wire loads | met |
-| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 12.2% to 16.8% | 8.1% to 12.8% | 16.4% to 20.8% | extracted | met |
-| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 18.2% to 24.6% | 30.6% to 38.1% | 5.7% to 11.7% | extracted | met |
-| Counts in one k = 3 frame at 100 nA, trim code 12 (channel) | 296 to 314 at typical, 244 to 407 | 306 | 283 | 331 | extracted | met |
+| Charge per count after trim at 100 nA, code 11 (trim) | 79.2 fC to 80.8 fC | 80.27 fC | | | extracted | met |
+| Charge per count held over 0 C to 70 C and 1.75 V to 1.85 V (trim) | 76 fC to 84 fC | 79.98 to 80.51 fC | 80.24 to 80.78 fC | 79.55 to 80.11 fC | extracted | met |
+| Trim spare below code 0, 10 samples (trimrange_schematic) | at least 5% | 10.2% to 15.3% | 6.7% to 12.0% | 13.6% to 18.6% | schematic with wire loads | met |
+| Trim spare above code 31, 10 samples (trimrange_schematic) | at least 5% | 20.1% to 27.4% | 29.3% to 39.8% | 8.3% to 14.9% | schematic with wire loads | met |
+| Trim spare above code 31, 30 samples at fast (trimrange_schematic) | at least 5% | | | 6.3% to 14.9% | schematic with wire loads | met |
+| Trim spare below code 0, 10 samples (trimrange) | at least 5% | 10.6% to 14.5% | 6.3% to 10.4% | 14.7% to 18.7% | extracted | met |
+| Trim spare above code 31, 10 samples (trimrange) | at least 5% | 20.7% to 26.3% | 32.1% to 38.4% | 8.1% to 13.2% | extracted | met |
+| Counts in one k = 3 frame at 100 nA, trim code 11 (channel) | 296 to 314 at typical, 244 to 407 | 304 | 282 | 328 | extracted | met |
 | Frame count less PULSE edges (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
-| First frame after TEST, carry error (channel) | -1 to 1 | 0 | 0 | 0 | extracted | met |
-| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 1.33% | 1.53% | 1.23% | extracted | met |
-| Nonlinearity, 2 nA to 200 nA, at 70 C and 1.75 V (linearity) | at most 2% | | 1.81% | | extracted | met |
-| Rise of charge per count, 2 nA to 200 nA (linearity) | at most 2.5% | 3.08% | 3.32% | 3.88% | extracted | missed, open |
-| Detector lag at 200 nA (detector) | at most 5 ns | 5.39 ns | 5.22 ns | 5.67 ns | schematic | missed, open |
-| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 529.5 mV | 528.4 mV | 530.3 mV | schematic | met |
+| First frame after TEST, carry error (channel) | -1 to 1 | 0 | -1 | 0 | extracted | met |
+| Nonlinearity, 2 nA to 200 nA (linearity) | at most 2% | 1.29% | 1.52% | 1.20% | extracted | met |
+| Nonlinearity, 2 nA to 200 nA, at 70 C and 1.75 V (linearity) | at most 2% | | 1.86% | | extracted | met |
+| Rise of charge per count, 2 nA to 200 nA (linearity) | at most 2.5% | 2.90% | 3.17% | 3.66% | extracted | missed, open |
+| Detector lag at 200 nA (detector) | at most 5 ns | 5.86 ns | 5.62 ns | 5.60 ns | schematic | missed, open |
+| Detector trip on the 2 nA ramp (detector) | 510 mV to 550 mV | 529.5 mV | 528.4 mV | 530.1 mV | schematic | met |
 | Offset at zero input, code 16, 0 and 31 (offset) | -40 pA to 40 pA | | | 13.48, 14.29 and 12.73 pA | extracted | met |
 | Known 20 pA at the photodiode, error (offset) | -10% to 10% | | | -0.30% | extracted | met |
-| Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.28% to 1.29% | 1.58% to 1.60% | 1.03% to 1.09% | extracted | missed at slow, open |
-| Smallest trim step, 10 samples (trimstep) | at least 0.3% | 0.87% to 0.89% | 1.04% to 1.07% | 0.69% to 0.71% | extracted | met |
-| Supply current at 100 nA with the counter (supply) | at most 10 uA | 8.41 uA | | | extracted | met |
-| Power-up, VDD ramped over 2 us with VBDI and VRST up, and overload recovery to steady period (startup) | at most 100 us | 29.36 us | 27.49 us | 32.67 us | extracted | met |
-| Longest reset pulse, power-up with the same ramp and overload (startup) | at most 50 ns | 8.14 ns | 7.16 ns | 6.95 ns | extracted | met |
-| Dark power-up with the same ramp, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.00 us | 37.17 us | 43.00 us | extracted | met |
-| Longest reset pulse, dark power-up with the same ramp (startup_dark) | at most 50 ns | 8.10 ns | 7.08 ns | 6.93 ns | extracted | met |
-| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.75 to 4.52 ns | 4.46 to 5.32 ns | 3.24 to 3.95 ns | extracted | met |
-| Shortest re-fire period in overload (reset) | at least 10 ns | 14.23 ns | 16.67 ns | 12.47 ns | extracted | met |
-| Input device's drain below INT halfway through the reset (reset) | at least 150 mV | 262.2 mV | 262.5 mV | 262.7 mV | extracted | met |
+| Largest trim step, 10 samples (trimstep) | at most 1.5% | 1.25% to 1.26% | 1.54% to 1.57% | 1.01% to 1.07% | extracted | missed at slow, open |
+| Smallest trim step, 10 samples (trimstep) | at least 0.3% | 0.85% to 0.89% | 1.02% to 1.06% | 0.67% to 0.71% | extracted | met |
+| Supply current at 100 nA with the counter (supply) | at most 10 uA | 8.59 uA | | | extracted | met |
+| Power-up, VDD ramped over 2 us with VBDI and VRST up, and overload recovery to steady period (startup) | at most 100 us | 29.12 us | 27.31 us | 32.39 us | extracted | met |
+| Longest reset pulse, power-up with the same ramp and overload (startup) | at most 50 ns | 8.50 ns | 7.52 ns | 6.88 ns | extracted | met |
+| Dark power-up with the same ramp, then 100 nA, to steady period (startup_dark) | at most 100 us | 39.38 us | 37.29 us | 42.89 us | extracted | met |
+| Longest reset pulse, dark power-up with the same ramp (startup_dark) | at most 50 ns | 8.49 ns | 7.48 ns | 6.89 ns | extracted | met |
+| PULSE width over the hold points (reset) | 3 ns to 6 ns | 3.77 to 4.55 ns | 4.49 to 5.35 ns | 3.26 to 3.97 ns | extracted | met |
+| Shortest re-fire period in overload (reset) | at least 10 ns | 19.95 ns | 23.02 ns | 17.65 ns | extracted | met |
+| Input device's drain below INT halfway through the reset (reset) | at least 150 mV | 261.0 mV | 261.6 mV | 261.5 mV | extracted | met |
 | Photodiode bias at 200 nA (levels) | at least 50 mV | 90.57 mV | 50.44 mV | 146.28 mV | schematic | met |
 | Reset overdrive (levels) | at least 200 mV | 331 mV | 244 mV | 428 mV | schematic | met |
 | Reset switch on-resistance (levels) | at most 1190 ohm | 781 ohm | 1008 ohm | 701 ohm | schematic | met |
-| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.65 | 0.57 | 0.76 | schematic | unmet |
-| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 3.45% | 3.89% | 3.29% | extracted | unmet |
-| Model against transistors at 100 nA (model) | -2% to 2% | -0.95% | -0.81% | -0.40% | model against extracted | met |
-| Model at its own trim code, against 80 fC (model) | -1% to 1% | 0.13% | -0.03% | -0.34% | model | met |
+| Noise over a 7.8 ms frame, share of shot noise, stretch (noise) | at most 0.5 | 0.63 | 0.56 | 0.73 | schematic | unmet |
+| Nonlinearity, 1 nA to 500 nA, stretch (linearity) | at most 2% | 3.44% | 3.92% | 3.32% | extracted | unmet |
+| Model against transistors at 100 nA (model) | -2% to 2% | -0.78% | -0.91% | -0.44% | model against extracted | met |
+| Model at its own trim code, against 80 fC (model) | -1% to 1% | -0.45% | -0.12% | 0.44% | model | met |
 | Unknown outputs after reset, Icarus (logic) | 0 | 0 | | | RTL | met |
 | Routing, DRC and antenna violations of the counter (flow) | 0 | 0 | | | routed gates | met |
 | Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate (flow) | at least 0 ns | 1.23 ns | | | routed gates | met |
@@ -133,8 +134,8 @@ The nonlinearity, as the datasheet's section 4 defines its fit, is met at
 every corner, and at the slow process with 70 C and 1.75 V, the crossing
 with the least margin, which the project's row nonlinearity_slow_hot runs
 in CI. All twelve crossings of 1.75 V and 1.85 V with 0 C and 70 C at the
-three processes read 0.94% to 1.81%, run once outside CI on the circuit of
-e19dda8 (`doc/corners.rst`, section 4). Before
+three processes read 0.88% to 1.86%, run once outside CI on a clean clone of
+25897a0 (`doc/corners.rst`, section 4). Before
 the detector's fast nodes were drawn short and its tail grew to twelve
 units, that crossing read 2.22% (design notes, note 1.38). The q_rise and
 detector_lag rows are open for the detector's lag, and the largest trim step is open at slow, where the
@@ -142,11 +143,16 @@ MIM's units are largest against the rest of INT (note 1.32). The
 specification judges the trim range on the schematic, so the rows
 trim_low_schematic and trim_high_schematic run it on tally_core_est, and the
 rows trim_low and trim_high hold it on the extracted core as well (note
-1.37). The core's own configuration (`signoff/tally_core.toml`) ended SIGNOFF PASS
+1.37). Code 31 is lowest at fast, so the row trim_high_schematic_fast runs
+thirty samples there. The detector's input offset sets most of the range's
+spread over mismatch, and the base capacitor centres the range between its
+two tightest ends (note 1.39). Thirty samples at every corner on both views, run once outside
+CI on a clean clone of 25897a0, keep at least 6.1% at each end
+(`doc/corners.rst`, section 5). The core's own configuration (`signoff/tally_core.toml`) ended SIGNOFF PASS
 in the same run, with DRC, LVS and the untrimmed charge at code 16 met at
-every corner (83.81, 91.33 and 77.01 fC at typical, slow and fast). The
+every corner (85.09, 92.68 and 78.22 fC at typical, slow and fast). The
 datasheet in `doc/` is generated from this run and from `make model` on a
-clean clone of commit e19dda8.
+clean clone of commit 25897a0.
 
 The buffered-input amplifier (tally_buf) is judged alone on its block
 benches, in the same run: least phase margin 94.7, 89.3 and 93.8 degrees at
@@ -158,26 +164,28 @@ the channel (design notes, note 1.36).
 The following table gives the longest single run of each bench in that
 run, from the run folder's first file to its last output, with eight runs in
 parallel, and the sum over its runs. The linearity bench's fourth run is
-the row nonlinearity_slow_hot, 245 s. The planted faults took 393 s in all.
+the row nonlinearity_slow_hot. The trimrange_schematic bench runs thirty
+samples at fast, of which the row trim_high_schematic takes the first ten,
+and ten at typical and at slow. The planted faults took 389 s in all.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| supply | 1 | 557 s | 557 s |
-| startup | 3 | 496 s (fast) | 1,357 s |
-| channel | 3 | 431 s (fast) | 1,235 s |
-| linearity | 4 | 277 s (fast) | 1,054 s |
-| trim | 13 | 170 s (typical) | 1,316 s |
-| flow | 1 | 164 s | 164 s |
-| startup_dark | 3 | 149 s (fast) | 398 s |
-| model | 3 | 142 s (fast) | 378 s |
-| reset | 3 | 101 s (fast) | 289 s |
-| trimrange_schematic | 30 | 33 s | 810 s |
-| trimrange | 30 | 21 s | 520 s |
-| trimstep | 30 | 19 s | 425 s |
-| detector | 3 | 15 s (slow) | 42 s |
-| buf_step, offset, logic, noise, buf_loop, levels | 1 to 3 | under 13 s | under 13 s |
+| supply | 1 | 487 s | 487 s |
+| startup | 3 | 422 s (fast) | 1,159 s |
+| channel | 3 | 402 s (fast) | 1,124 s |
+| linearity | 4 | 244 s (slow, 70 C, 1.75 V) | 944 s |
+| flow | 1 | 157 s | 157 s |
+| trim | 13 | 151 s (typical) | 1,147 s |
+| startup_dark | 3 | 143 s (fast) | 378 s |
+| model | 3 | 130 s (fast) | 351 s |
+| reset | 3 | 84 s (fast) | 242 s |
+| trimrange_schematic | 50 | 32 s | 1,228 s |
+| trimrange | 30 | 20 s | 524 s |
+| trimstep | 30 | 17 s | 381 s |
+| detector | 3 | 13 s (fast) | 37 s |
+| buf_step, offset, logic, noise, buf_loop, levels | 1 to 3 | under 11 s | under 11 s |
 
-The supply bench, at 557 s, is the closest of any run to the 10-minute
+The supply bench, at 487 s, is the closest of any run to the 10-minute
 limit; in the clean-clone CI of commit c5b0a8e it took 585 s.
 The pulsed bench is not run in CI; its runs took 551 s to 616 s (design
 notes, note 1.35).
