@@ -34,14 +34,9 @@ def charge_per_count(rising, current, skip=SKIP, periods=PERIODS, spread=SPREAD)
     second pulse within one count, or a lost one, fails rather than reads as
     spare.
     """
-    rising = np.asarray(rising, dtype=float)
-    if rising.size < skip + periods + 1:
-        raise MeasurementError(
-            f"{rising.size} PULSE rises, {skip + periods + 1} needed for {periods} periods "
-            f"after {skip} skipped")
-    used = rising[skip:skip + periods + 1]
-    intervals = np.diff(used)
-    mean = float(np.mean(intervals))
+    rising = np.asarray(rising, dtype=float)[:skip + periods + 1]
+    mean = edges.mean_period(rising, skip=skip, min_periods=periods)
+    intervals = np.diff(rising[skip:])
     worst = float(np.max(np.abs(intervals / mean - 1)))
     if worst > spread:
         raise MeasurementError(
